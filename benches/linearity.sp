@@ -1,0 +1,29 @@
+* ingcap linearity at -FS, 0 and +FS with 10 pF parasitic
+.include top/ingcap.spice
+.include build/seq/sequencer.spice
+.include benches/include/harness.spice
+.include benches/include/sensor.spice
+
+* The input steps at clock 62 of the frame before, while the sense nodes float.
+.param tframe={64*tclk} tf0=24.375u
+.param tstep={tf0+62*tclk}
+
+XH VDD CLK IBIAS harness
+XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
+XS PLATE SNS1 SNS2 RATIO CPAR sensor
+VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
+RRSTN rst RSTN 1k
+RTEST TEST 0 10k
+RCODE1 CODE1 0 10k
+RCODE0 CODE0 0 10k
+VCPAR CPAR 0 10
+VRATIO RATIO 0 PWL(0 -0.25 {tstep+tframe} -0.25 {tstep+tframe+10n} 0
++ {tstep+2*tframe} 0 {tstep+2*tframe+10n} 0.25)
+
+.control
+set num_threads=1
+save v(PW) v(SYNC)
+tran 20n 430u
+wrdata linearity.txt v(PW) v(SYNC)
+.endc
+.end

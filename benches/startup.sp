@@ -1,0 +1,28 @@
+* ingcap start-up from a supply ramp at +FS, then a reset in phase B
+.include top/ingcap.spice
+.include build/seq/sequencer.spice
+.include benches/include/harness.spice
+.include benches/include/sensor.spice
+
+* The second reset falls at clock 38 of frame 4 (phase B) and lasts three clocks.
+.param tframe={64*tclk} tf0=24.375u
+.param treset={tf0+4*tframe+38*tclk+0.3*tclk}
+
+XH VDD CLK IBIAS harness
+XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
+XS PLATE SNS1 SNS2 RATIO CPAR sensor
+VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd} {treset} {vdd} {treset+10n} 0 {treset+3*tclk} 0 {treset+3*tclk+10n} {vdd})
+RRSTN rst RSTN 1k
+RTEST TEST 0 10k
+RCODE1 CODE1 0 10k
+RCODE0 CODE0 0 10k
+VRATIO RATIO 0 0.25
+VCPAR CPAR 0 5
+
+.control
+set num_threads=1
+save v(PW) v(SYNC)
+tran 20n 1010u
+wrdata startup.txt v(PW) v(SYNC)
+.endc
+.end

@@ -1,0 +1,235 @@
+"""Pulse widths of ingcap transients written by ngspice's wrdata."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLOCKS_PER_FRAME = 64
+FULL_SCALE = 0.25
+PW_OFFSET_CLOCKS = 14.0
+PW_GAIN_CLOCKS = 40.0
+FEEDBACK_CAP = 12e-12
+SERVO_SLOPE_CLOCKS = (8.0, 14.5)
+SETTLED_CLOCKS = 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors on one time axis."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if not np.all(data[:, 0::2] == time[:, None]):
+        raise MeasureError(f"{path}: vectors are on different time axes")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes back")
+    keep = np.concatenate(([True], step > 0))
+    return time[keep], {name: data[keep, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level):
+    """Rising and falling crossing times of `level`, linearly interpolated."""
+    above = value > level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[change], time[change + 1]
+    v0, v1 = value[change], value[change + 1]
+    at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    rising = above[change + 1]
+    return at[rising], at[~rising]
+
+
+def frame_starts(time, sync, level, split=()):
+    """Frame start times (SYNC rises) grouped in segments cut at the `split` times, and the clock period."""
+    rises, _ = crossings(time, sync, level)
+    bounds = [-np.inf, *sorted(split), np.inf]
+    segments = [rises[(rises > low) & (rises <= high)] for low, high in zip(bounds, bounds[1:])]
+    periods = np.concatenate([np.diff(segment) for segment in segments])
+    if len(periods) == 0:
+        raise MeasureError("fewer than two SYNC edges in a segment: no whole frame")
+    frame = np.median(periods)
+    if np.any(np.abs(periods - frame) > 1e-3 * frame):
+        raise MeasureError("SYNC edges are not one frame apart")
+    return segments, frame / CLOCKS_PER_FRAME
+
+
+def frame_record(time, vectors, begin, end, clock, level):
+    """Pulse count and width (in clocks) of the frame [begin, end), and its servo current if Vod is given."""
+    rises, falls = crossings(time, vectors["pw"], level)
+    rises = rises[(rises >= begin) & (rises < end)]
+    falls = falls[(falls >= begin) & (falls < end)]
+    if len(falls) and (not len(rises) or falls[0] < rises[0]):
+        raise MeasureError(f"frame at {begin * 1e6:.3f} us: PW falls before it rises (high at the frame start)")
+    single = len(rises) == 1 and len(falls) == 1
+    record = {
+        "count": len(rises) if len(rises) == len(falls) else -1,
+        "width": (falls[0] - rises[0]) / clock if single else np.nan,
+    }
+    if "vod" in vectors:
+        early, late = (begin + clocks * clock for clocks in SERVO_SLOPE_CLOCKS)
+        rise = np.interp(late, time, vectors["vod"]) - np.interp(early, time, vectors["vod"])
+        record["servo_na"] = FEEDBACK_CAP * rise / (late - early) / 2 * 1e9
+    return record
+
+
+def measure(path, vdd, frames, vod=False, split=()):
+    """Records of the listed frames; frame k counts SYNC rises from 0 within its segment, as (segment, k)."""
+    names = ("pw", "sync", "vod") if vod else ("pw", "sync")
+    time, vectors = read_wrdata(path, names)
+    level = vdd / 2
+    segments, clock = frame_starts(time, vectors["sync"], level, split)
+    records = {}
+    for segment, index in frames:
+        if segment >= len(segments) or index + 1 >= len(segments[segment]):
+            raise MeasureError(f"frame {index} of segment {segment} is not complete in {path}")
+        starts = segments[segment]
+        records[segment, index] = frame_record(time, vectors, starts[index], starts[index + 1], clock, level)
+    return records, clock
+
+
+def ratio_from_width(width_clocks):
+    return (width_clocks - PW_OFFSET_CLOCKS) / PW_GAIN_CLOCKS
+
+
+def error_pct_fs(width_clocks, ratio):
+    return (ratio_from_width(width_clocks) - ratio) / FULL_SCALE * 100.0
+
+
+def worst(values):
+    """Value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    return max(values, key=abs)
+
+
+def need_width(records, key):
+    width = records[key]["width"]
+    if not np.isfinite(width):
+        raise MeasureError(f"frame {key[1]} of segment {key[0]} has {records[key]['count']} pulses, not one")
+    return width
+
+
+def settle_frames(widths, settled):
+    """Frames from reset release (the calibration frame is 1) until every later width is settled."""
+    count = len(widths) + 1
+    for index in range(len(widths) - 1, -1, -1):
+        if not (np.isfinite(widths[index]) and abs(widths[index] - settled) <= SETTLED_CLOCKS):
+            break
+        count = index + 1
+    return count
+
+
+def figures(kind, records, expect):
+    """Judged figures of one bench kind; `expect` maps (segment, frame) to the ratio the frame converts."""
+    lines = []
+    if kind == "convert":
+        in_range = [key for key, ratio in expect.items() if abs(ratio) <= FULL_SCALE + 1e-9]
+        errors = [error_pct_fs(records[key]["width"], expect[key]) if np.isfinite(records[key]["width"]) else np.inf
+                  for key in in_range]
+        lines.append(f"worst_error_pct_fs = {abs(worst(errors)):.4f}")
+        lines.append(f"pulse_count_errors = {sum(1 for key in expect if records[key]['count'] != 1)}")
+    elif kind == "linearity":
+        by_ratio = {ratio: need_width(records, key) for key, ratio in expect.items()}
+        if not all(ratio in by_ratio for ratio in (-FULL_SCALE, 0.0, FULL_SCALE)):
+            raise MeasureError("linearity needs frames at -FS, 0 and +FS")
+        line = (by_ratio[-FULL_SCALE] + by_ratio[FULL_SCALE]) / 2
+        span = (by_ratio[FULL_SCALE] - by_ratio[-FULL_SCALE]) / 2
+        lines.append(f"nonlinearity_pct_fs = {abs(by_ratio[0.0] - line) / span * 100:.4f}")
+        lines.append(f"gain_error_pct = {(span / (PW_GAIN_CLOCKS * FULL_SCALE) - 1) * 100:.4f}")
+    elif kind == "offset":
+        (key, ratio), = expect.items()
+        lines.append(f"zero_error_pct_fs = {error_pct_fs(need_width(records, key), ratio):.4f}")
+    elif kind == "selftest":
+        if len(expect) != 4:
+            raise MeasureError("selftest needs four code frames, in code order")
+        for code, key in enumerate(sorted(expect)):
+            error = error_pct_fs(need_width(records, key), expect[key])
+            lines.append(f"code{code}_error_pct_fs = {abs(error):.4f}")
+    elif kind == "parasitic":
+        if len(expect) != 2:
+            raise MeasureError("parasitic needs two frames: 0 pF, then 10 pF")
+        low, high = sorted(expect)
+        shift = error_pct_fs(need_width(records, high), expect[high]) - error_pct_fs(need_width(records, low), expect[low])
+        lines.append(f"shift_pct_fs = {abs(shift):.4f}")
+        for name, key in (("cp0", low), ("cp10", high)):
+            if "servo_na" in records[key]:
+                lines.append(f"servo_current_na_{name} = {records[key]['servo_na']:.3f}")
+    elif kind == "startup":
+        keys = sorted(expect)
+        settled = need_width(records, keys[-1])
+        counts = []
+        for segment in sorted({key[0] for key in keys}):
+            widths = [records[key]["width"] for key in keys if key[0] == segment]
+            counts.append(settle_frames(widths, settled))
+            lines.append(f"settle_frames_segment{segment} = {counts[-1]}")
+        lines.append(f"settle_frames = {max(counts)}")
+    elif kind != "none":
+        raise MeasureError(f"unknown figure kind {kind!r}")
+    return lines
+
+
+def parse_frame(item):
+    """[SEGMENT:]INDEX=RATIO, or [SEGMENT:]INDEX for a frame that only has to be measured."""
+    try:
+        place, _, ratio = item.partition("=")
+        segment, _, index = place.rpartition(":")
+        return (int(segment or 0), int(index)), (float(ratio) if ratio else np.nan)
+    except ValueError:
+        raise MeasureError(f"bad --frame {item!r}: use [SEGMENT:]INDEX=RATIO") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ingcap.pulse")
+    parser.add_argument("file")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--frame", action="append", default=[], help="[SEGMENT:]INDEX=RATIO")
+    parser.add_argument("--figures", default="none")
+    parser.add_argument("--vod", action="store_true", help="the file holds Vod as a third vector")
+    parser.add_argument("--split", type=float, action="append", default=[], help="a second reset, in seconds")
+    args = parser.parse_args(argv)
+    try:
+        expect = dict(parse_frame(item) for item in args.frame)
+        if not expect:
+            raise MeasureError("no --frame given")
+        records, clock = measure(args.file, args.vdd, expect, vod=args.vod, split=args.split)
+        lines = [f"clock_ns = {clock * 1e9:.4f}"]
+        for (segment, index), record in sorted(records.items()):
+            name = f"frame{index}" if not args.split else f"segment{segment}_frame{index}"
+            lines.append(f"{name}_pulses = {record['count']}")
+            if np.isfinite(record["width"]):
+                lines.append(f"{name}_width_clocks = {record['width']:.5f}")
+                lines.append(f"{name}_ratio = {ratio_from_width(record['width']):.6f}")
+        lines += figures(args.figures, records, expect)
+    except MeasureError as error:
+        print(f"pulse: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
