@@ -28,7 +28,7 @@ VRATIO RATIO 0 PWL(0 -0.25 {tstep} -0.25
 .control
 set num_threads=1
 save v(PW) v(SYNC) v(xdut.outp) v(xdut.outn)
-tran 20n 730u
+tran 100n 730u
 wrdata convert.txt v(PW) v(SYNC)
 wrdata convert_vod.txt v(xdut.outp)-v(xdut.outn)
 .endc

@@ -23,7 +23,7 @@ VRATIO RATIO 0 PWL(0 -0.25 {tstep+tframe} -0.25 {tstep+tframe+10n} 0
 .control
 set num_threads=1
 save v(PW) v(SYNC)
-tran 20n 430u
+tran 100n 430u
 wrdata linearity.txt v(PW) v(SYNC)
 .endc
 .end

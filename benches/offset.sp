@@ -18,7 +18,7 @@ VCPAR CPAR 0 5
 .control
 set num_threads=1
 save v(PW) v(SYNC) v(xdut.outp) v(xdut.outn)
-tran 20n 230u
+tran 100n 230u
 wrdata offset.txt v(PW) v(SYNC) v(xdut.outp)-v(xdut.outn)
 .endc
 .end

@@ -22,7 +22,7 @@ VCPAR CPAR 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10)
 .control
 set num_threads=1
 save v(PW) v(SYNC) v(xdut.outp) v(xdut.outn)
-tran 20n 330u
+tran 100n 330u
 wrdata parasitic.txt v(PW) v(SYNC) v(xdut.outp)-v(xdut.outn)
 .endc
 .end

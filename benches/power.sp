@@ -20,7 +20,7 @@ VCPAR CPAR 0 5
 .control
 set num_threads=1
 save v(SYNC) v(VDD) i(v.xh.vsup)
-tran 20n 240u
+tran 100n 240u
 let sync_mid = v(SYNC) - v(VDD)/2
 let supply_power = -v(VDD)*i(v.xh.vsup)
 meas tran tbegin when sync_mid=0 rise=2

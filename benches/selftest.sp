@@ -26,7 +26,7 @@ CPAD2 SNS2 0 1p
 .control
 set num_threads=1
 save v(PW) v(SYNC)
-tran 20n 730u
+tran 100n 730u
 wrdata selftest.txt v(PW) v(SYNC)
 .endc
 .end

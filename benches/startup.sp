@@ -4,9 +4,9 @@
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
-* The second reset falls at clock 38 of frame 4 (phase B) and lasts three clocks.
+* The second reset falls at clock 38 of frame 3 (phase B) and lasts three clocks.
 .param tframe={64*tclk} tf0=24.375u
-.param treset={tf0+4*tframe+38*tclk+0.3*tclk}
+.param treset={tf0+3*tframe+38*tclk+0.3*tclk}
 
 XH VDD CLK IBIAS harness
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
@@ -22,7 +22,7 @@ VCPAR CPAR 0 5
 .control
 set num_threads=1
 save v(PW) v(SYNC)
-tran 20n 1010u
+tran 100n 800u
 wrdata startup.txt v(PW) v(SYNC)
 .endc
 .end

@@ -88,16 +88,20 @@ XF5 ft VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 * The samples and the integrator refer to vr, not VBN, so their charge kicks stay local.
 XV1 vr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source, 55 nA
 XV2 vr vr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, VBN's density
-XCV vr VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ decap, 0.5 pF
+XCV vr VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ decap, 4 pF, so sample kicks move vr and vh little
+* Tie vr to VBN in preset: from its own 55 nA the decap would take 40 us to charge after power-up.
+XVS vr ri VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 
 * SERVO INTEGRATOR
-XO1 o1 vr ot VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, large for offset
-XO2 o2 x ot VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, large for offset
-XO3 od VCN o1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, equal pair drains
-XO4 vh VCN o2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, equal pair drains
-XO5 od od VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long for offset
-XO6 vh od VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long for offset
-XO7 ot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail, 40 nA
+* PMOS pair: with its inputs near VBN an NMOS pair left its tail without headroom.
+XO1 o1 vr ot VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, large for offset
+XO2 vh x ot VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, large for offset
+XO3 o1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long for offset
+XO4 vh o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long for offset
+XO5 ot VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail, about 40 nA
+* Boost the tail tenfold in preset: at 40 nA the OTA slews the mirror gates at only 16 mV/us.
+XO6 ot rb ot6 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+XO7 ot6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost tail, about 400 nA
 XCH x vh sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6 $ hold, 2.85 pF, 2.5 at cap low
 XWH vh ri x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ preset, min switch
 

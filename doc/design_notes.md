@@ -26,3 +26,32 @@ The noise bench used only the split amplifier (chargeamp_ota and chargeamp_fb th
 configuration include). The sign-off command brings a cell's file into a run only for an instance of the
 cell itself, so the run stopped on an unknown subcircuit. The bench now also holds one whole chargeamp in
 reset, which also gives the amplifier's supply current.
+
+## Kit flip-flops miscounted in ngspice
+With the sequencer as its sky130_fd_sc_hd netlist, frames came out 49 to 163 clocks long instead of 64, and
+which frame went wrong changed with the maximum time step (20, 50 and 200 ns failed, 100 ns passed). The
+synthesized netlist is correct in Icarus with the kit's Verilog models, so this is numerical. The kit's cell
+netlists carry no junction or wiring capacitance, and their internal latch nodes hold only gate charge, so a
+step that the error control accepts can carry a latch through both clock phases at once. Breakpoints every
+200 ps along each clock edge, KLU, gear integration alone, reltol 1e-4 and trtol 1 did not cure it. A 10 fF
+shunt on every node (ngspice's cshunt, set in the sign-off configuration) did, and so did 10 ns clock edges.
+The configuration keeps the shunt, which is also a fair estimate of the wiring on each routed net, and every
+whole-circuit measurement fails when SYNC edges are not one frame apart, so a miscount cannot pass unseen.
+
+## Repeated PWL clock lost its breakpoints
+The first cure tried for the miscounting flip-flops was a clock PWL with a point every 200 ps along each edge,
+repeated with r=0. ngspice honoured those points in some periods only (periods 20 and 70 of a test had
+none), so some edges were still taken in one 0.7 ns step, and three counter bits flipped inside it. The bench
+clock is now ten series PULSE sources of 200 ps edges, staggered by 200 ps; PULSE corners are breakpoints in
+every period. With it the sequencer counted 64-clock frames at 20 and 100 ns maximum steps.
+
+## Hold node started far from its preset
+In the first whole-circuit frame the held gate sat at 0.25 V at reset release instead of about 0.56 V. The
+servo OTA, a follower during preset, has a 40 nA tail and slewed the 2.5 pF of mirror gates at 16 mV/us, so
+the first calibration window ran with a current that climbed through the window, drove the amplifier to its
+rails, and the updates that followed were garbage. The OTA tail is now boosted tenfold while RSTH is high.
+
+## Sample kicks moved the hold node
+The servo's local reference vr carries one plate of two sample capacitors, and the OTA makes the hold node
+follow vr. With 0.5 pF on vr, each sample's charge moved vr, and so the servo current, by several percent for
+about a microsecond, partly inside the measured window. vr now carries 4 pF.
