@@ -37,4 +37,4 @@ demo: seq
 	signoff sim signoff/ingcap.toml offset --corner tt --samples 0
 
 plot: demo
-	$(PYTHON) scripts/plot_conversion.py $(DEMO_RUN)/offset.txt doc/conversion.png
+	$(PYTHON) -m scripts.plot_conversion $(DEMO_RUN)/offset.txt doc/conversion.png

@@ -1,4 +1,4 @@
-"""Plot the integrator output and PW of a conversion: python3 scripts/plot_conversion.py OFFSET.txt OUT.png"""
+"""Plot the integrator output and PW of a conversion: python3 -m scripts.plot_conversion OFFSET.txt OUT.png"""
 
 import sys
 

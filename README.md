@@ -53,7 +53,20 @@ Figures come from `signoff` runs of the schematic (no block is drawn yet) unless
 full table, with every row and corner, is what the last CI run printed; signoff/pending lists each row not
 yet met with its figure.
 
-RESULTS_TABLE
+| row | limit | figure | met | run, corner, view |
+|---|---|---|---|---|
+| function_typical | five inputs within the row at tt | no value: frames without one pulse | no | last CI run (signoff run signoff/ingcap.toml), convert, tt, schematic |
+| single_pulse | 0 frames without one pulse | 2 to 5 frames | no | same run, convert, three corners, schematic |
+| nonlinearity, parasitic_shift, selftest_code0..3, startup | see the limits | no value at one or two corners | no | same run, schematic |
+| offset | see the limits | 4 of 20 mismatch samples without a pulse | no | same run, offset, tt with mismatch, schematic |
+| noise | at most 2 fF rms | 3.89 to 5.69 fF rms, worst at slow_cold (.noise estimate) | no | same run, noise, three corners, schematic |
+| power | at most 15 uW | 9.68 uW | yes | same run, power, tt, schematic |
+| power_stretch | at most 8 uW | 9.68 uW | no (stretch) | same run, power, tt, schematic |
+| stability_diff, stability_cm | see the limits | 86.96 and 85.15 degrees | yes | signoff sim stability, tt, schematic |
+| zero error of the demo frame | (none) | -1.87% FS, PW 13.81 clocks | (none) | make demo, offset bench without mismatch, tt, schematic |
+
+One whole-circuit frame takes about 4.5 CPU minutes at tt (about 190 s of it the sequencer's standard cells).
+The whole CI run took 6350 s on 8 cores, against an aim of 30 minutes.
 
 ## Set-up
 

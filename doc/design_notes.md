@@ -55,3 +55,32 @@ rails, and the updates that followed were garbage. The OTA tail is now boosted t
 The servo's local reference vr carries one plate of two sample capacitors, and the OTA makes the hold node
 follow vr. With 0.5 pF on vr, each sample's charge moved vr, and so the servo current, by several percent for
 about a microsecond, partly inside the measured window. vr now carries 4 pF.
+
+## Servo OTA without tail headroom
+The first servo integrator had an NMOS input pair with its inputs at VBN (0.56 V). Its common source sat at
+0.05 to 0.1 V, so the tail had no headroom: the OTA was dead while the biases came up and marginal after. The
+hold node stayed at 0 V through reset. The pair is now PMOS (pfet_01v8_lvt) with an NMOS mirror load, which
+leaves 0.8 V for the tail; the block bench then gave an update of -0.056 V of hold node per volt of
+Vod(15) - Vod(5) and a loop gain of 1.16 a window at tt.
+
+## Servo samples float away in the whole circuit (open)
+In the whole circuit at tt the servo update moves the hold node the wrong way: a Vod(15) - Vod(5) of
++1.5 V raised it by 40 mV, where the block bench, with ideal sources for OUTP and OUTN, moved it down. Each
+sample is a series pair of capacitors whose plates float between the sample and the update. In the whole
+circuit the floating pair's common level jumped about 1 V at the plate edge (the A pair's lower plate went
+from 0.41 V to 1.41 V at clock 70 of the run), and the charge that the pair delivers at the update follows
+that level. The ramp current therefore settles 20% low and the conversion gain 25% high. The fix is to give
+every sample plate a defined potential between sample and update (sample each output against a held
+reference plate, or move the update to directly after the second sample); it is not made yet, and the
+function, self-test, linearity, parasitic and start-up rows stay pending on it. The last CI run shows it as
+frames with no pulse at every corner. The fix planned is a differential sample: one capacitor samples
+(OUTN, OUTP) at 5, another (OUTP, OUTN) at 15, and the update puts both on the hold integrator's input x
+with their other plates on vr. Each capacitor then carries only its sampled difference, whatever its plates'
+common level does while it floats. With the 2.85 pF hold capacitor, about 0.16 pF a sample keeps the loop
+gain of 1.16 a window.
+
+## Biases settle slowly after power-up
+With 100 nA of bias and 1.8 pF of decoupling on VBN, VBP and VCM, VCM reached 0.8 V only about 50 us after
+the supply. The benches release RSTN 10 us after the supply ramp, so the calibration frame starts with the
+amplifier's common mode and the servo reference still moving. Either the reset must be held longer (a
+power-on time for the datasheet) or the bias needs a start-up boost; neither is done yet.
