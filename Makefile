@@ -1,24 +1,45 @@
 # ingcap build and test targets.
 PDK_ROOT ?= /opt/pdk
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 PYTHON ?= python3
 YOSYS ?= yosys
 
 SEQ = build/seq
 SEQ_PORTS = VDD VSS CLK RSTN TEST CODE1 CODE0 CMP RST AZ S1P S2P S2N SRV SMP1 SMP2 UPD RSTH UP DN PLATE_CTL PW SYNC TESTQ CODEQ1 CODEQ0
 
-.PHONY: seq test check demo plot
+.PHONY: seq test check demo plot views views-slow-cold views-step
 
-seq: $(SEQ)/sequencer.spice
+seq: $(SEQ)/sequencer.spice $(SEQ)/sequencer_cosim $(SEQ)/ingcap_gates.spice
 
-$(SEQ)/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
+$(SEQ)/sequencer.json $(SEQ)/sequencer.v &: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p $(SEQ)
-	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) SEQ_JSON=$@ $(YOSYS) -q -l $(SEQ)/yosys.log -c rtl/synth.tcl
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) SEQ_JSON=$(SEQ)/sequencer.json SEQ_VERILOG=$(SEQ)/sequencer.v \
+	  $(YOSYS) -q -l $(SEQ)/yosys.log -c rtl/synth.tcl
+
+# CO-SIMULATED VIEW
+# Copy the kit's models with a 1 ns time precision: at 1 ps, ngspice's steps back reach Icarus as time reversals.
+$(SEQ)/kit/%.v: $(KIT_VERILOG)/%.v
+	mkdir -p $(SEQ)/kit
+	sed 's|`timescale 1ns / 1ps|`timescale 1ns / 1ns|' $< > $@
+	! grep -q '1ps' $@ || { echo "$@: a 1 ps timescale is left"; rm -f $@; exit 1; }
+
+$(SEQ)/sequencer_cosim: benches/include/sequencer_cosim.sv $(SEQ)/sequencer.v $(SEQ)/kit/primitives.v $(SEQ)/kit/sky130_fd_sc_hd.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^
 
 # The port order check guards the pin list that the analog top relies on.
 $(SEQ)/sequencer.spice: $(SEQ)/sequencer.json ingcap/netlist2spice.py
 	$(PYTHON) -m ingcap.netlist2spice $< $(KIT_SPICE) $@
 	grep -qx '.subckt sequencer $(SEQ_PORTS)' $@ || { echo "$@: ports not in the order $(SEQ_PORTS)"; rm -f $@; exit 1; }
+
+# The power bench holds both views, so the gate-level top and sequencer get their own names.
+$(SEQ)/ingcap_gates.spice: top/ingcap.spice $(SEQ)/sequencer.spice
+	{ echo '* Written by make from top/ingcap.spice and $(SEQ)/sequencer.spice: the top with its sequencer at gate level'; \
+	  sed -e 's/^\.subckt ingcap /.subckt ingcap_gates /' -e 's/^\.ends ingcap$$/.ends ingcap_gates/' \
+	      -e 's/ sequencer$$/ sequencer_gates/' top/ingcap.spice; \
+	  sed -e 's/^\.subckt sequencer /.subckt sequencer_gates /' -e 's/^\.ends sequencer$$/.ends sequencer_gates/' \
+	      $(SEQ)/sequencer.spice; } > $@
+	[ "$$(grep -c -e ingcap_gates -e sequencer_gates $@)" = 5 ] || { echo "$@: renaming missed a line"; rm -f $@; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,3 +59,14 @@ demo: seq
 
 plot: demo
 	$(PYTHON) -m scripts.plot_conversion $(DEMO_RUN)/offset.txt doc/conversion.png
+
+# VIEW COMPARISON OUTSIDE CI
+# The power bench at slow_cold, and at tt with half the largest time step to size the tolerance.
+# Run with make -j2 views; doc/views.md records the results.
+views: views-slow-cold views-step
+
+views-slow-cold: seq
+	signoff sim signoff/ingcap.toml power --corner slow_cold --out build/views/slow_cold
+
+views-step: seq
+	signoff sim signoff/ingcap.toml power --corner tt --at step_max=50n --out build/views/step50

@@ -1,15 +1,18 @@
 * ingcap conversion of five inputs and one over-range frame
 .include top/ingcap.spice
-.include build/seq/sequencer.spice
+.include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
 * Frame k starts at tf0 + k frames; the input steps at clock 62 of the frame before, while the
-* sense nodes float with the plate still.
+* sense nodes float with the plate still. Frame 6 converts -FS, so the run ends at clock 50, after
+* its PW fall at 47.
 .param tframe={64*tclk} tf0=24.375u
 .param tstep={tf0+62*tclk}
+.csparam tstop={tf0+6*tframe+50*tclk}
 
-XH VDD CLK IBIAS harness
+XH VDD IBIAS supply
+XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
 VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
@@ -18,18 +21,18 @@ RTEST TEST 0 10k
 RCODE1 CODE1 0 10k
 RCODE0 CODE0 0 10k
 VCPAR CPAR 0 5
-VRATIO RATIO 0 PWL(0 -0.25 {tstep} -0.25
-+ {tstep+tframe} -0.25 {tstep+tframe+10n} -0.125
-+ {tstep+2*tframe} -0.125 {tstep+2*tframe+10n} 0
-+ {tstep+3*tframe} 0 {tstep+3*tframe+10n} 0.125
-+ {tstep+4*tframe} 0.125 {tstep+4*tframe+10n} 0.25
-+ {tstep+5*tframe} 0.25 {tstep+5*tframe+10n} 0.32)
+VRATIO RATIO 0 PWL(0 -0.125 {tstep+tframe} -0.125 {tstep+tframe+10n} 0
++ {tstep+2*tframe} 0 {tstep+2*tframe+10n} 0.125
++ {tstep+3*tframe} 0.125 {tstep+3*tframe+10n} 0.25
++ {tstep+4*tframe} 0.25 {tstep+4*tframe+10n} 0.32
++ {tstep+5*tframe} 0.32 {tstep+5*tframe+10n} -0.25)
 
 .control
 set num_threads=1
-save v(PW) v(SYNC) v(xdut.outp) v(xdut.outn)
-tran 100n 730u
-wrdata convert.txt v(PW) v(SYNC)
-wrdata convert_vod.txt v(xdut.outp)-v(xdut.outn)
+save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
++ @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
+tran 100n $&tstop
+wrdata convert.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
++ @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -1,14 +1,17 @@
-* ingcap linearity at -FS, 0 and +FS with 10 pF parasitic
+* ingcap linearity at +FS, 0 and -FS with 10 pF parasitic
 .include top/ingcap.spice
-.include build/seq/sequencer.spice
+.include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
-* The input steps at clock 62 of the frame before, while the sense nodes float.
+* The input steps at clock 62 of the frame before, while the sense nodes float. Frame 3 converts
+* -FS, so the run ends at clock 50, after its PW fall at 47.
 .param tframe={64*tclk} tf0=24.375u
 .param tstep={tf0+62*tclk}
+.csparam tstop={tf0+3*tframe+50*tclk}
 
-XH VDD CLK IBIAS harness
+XH VDD IBIAS supply
+XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
 VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
@@ -17,13 +20,13 @@ RTEST TEST 0 10k
 RCODE1 CODE1 0 10k
 RCODE0 CODE0 0 10k
 VCPAR CPAR 0 10
-VRATIO RATIO 0 PWL(0 -0.25 {tstep+tframe} -0.25 {tstep+tframe+10n} 0
-+ {tstep+2*tframe} 0 {tstep+2*tframe+10n} 0.25)
+VRATIO RATIO 0 PWL(0 0.25 {tstep+tframe} 0.25 {tstep+tframe+10n} 0
++ {tstep+2*tframe} 0 {tstep+2*tframe+10n} -0.25)
 
 .control
 set num_threads=1
-save v(PW) v(SYNC)
-tran 100n 430u
-wrdata linearity.txt v(PW) v(SYNC)
+save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
+tran 100n $&tstop
+wrdata linearity.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 .endc
 .end

@@ -1,10 +1,13 @@
 * ingcap zero-input reading, one mismatch sample a run
 .include top/ingcap.spice
-.include build/seq/sequencer.spice
+.include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
-XH VDD CLK IBIAS harness
+.param tframe={64*tclk} tf0=24.375u
+
+XH VDD IBIAS supply
+XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
 VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
@@ -15,10 +18,13 @@ RCODE0 CODE0 0 10k
 VRATIO RATIO 0 0
 VCPAR CPAR 0 5
 
+* Stop after the PW fall of frame 1 (clock 52 at r = 0).
+.csparam tstop={tf0+tframe+55*tclk}
+
 .control
 set num_threads=1
-save v(PW) v(SYNC) v(xdut.outp) v(xdut.outn)
-tran 100n 230u
-wrdata offset.txt v(PW) v(SYNC) v(xdut.outp)-v(xdut.outn)
+save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(xdut.outp) v(xdut.outn)
+tran 100n $&tstop
+wrdata offset.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(xdut.outp)-v(xdut.outn)
 .endc
 .end

@@ -1,14 +1,17 @@
 * ingcap +FS reading as the parasitic steps from 0 to 10 pF
 .include top/ingcap.spice
-.include build/seq/sequencer.spice
+.include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
-* The parasitic steps at clock 62 of frame 1, while the sense nodes float.
+* The parasitic steps at clock 62 of frame 1, while the sense nodes float. The run ends at clock
+* 60.5 of frame 2, after its PW fall (clock 57 at +FS, and 60 at the latest, where PW is clipped).
 .param tframe={64*tclk} tf0=24.375u
 .param tstep={tf0+62*tclk}
+.csparam tstop={tf0+2*tframe+60.5*tclk}
 
-XH VDD CLK IBIAS harness
+XH VDD IBIAS supply
+XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
 VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
@@ -21,8 +24,10 @@ VCPAR CPAR 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10)
 
 .control
 set num_threads=1
-save v(PW) v(SYNC) v(xdut.outp) v(xdut.outn)
-tran 100n 330u
-wrdata parasitic.txt v(PW) v(SYNC) v(xdut.outp)-v(xdut.outn)
+save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
++ @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
+tran 100n $&tstop
+wrdata parasitic.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
++ @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -1,14 +1,18 @@
 * ingcap start-up from a supply ramp at +FS, then a reset in phase B
 .include top/ingcap.spice
-.include build/seq/sequencer.spice
+.include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
-* The second reset falls at clock 38 of frame 3 (phase B) and lasts three clocks.
+* The second reset falls at clock 38 of frame 3 (phase B) and lasts three clocks. Its release is
+* synchronised, so frame 0 of the second segment starts at clock 44, and the run ends at the PW
+* fall of its frame 3 (clock 57 at +FS, and 60 at the latest, where PW is clipped).
 .param tframe={64*tclk} tf0=24.375u
 .param treset={tf0+3*tframe+38*tclk+0.3*tclk}
+.csparam tstop={tf0+3*tframe+44*tclk+3*tframe+60.5*tclk}
 
-XH VDD CLK IBIAS harness
+XH VDD IBIAS supply
+XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
 VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd} {treset} {vdd} {treset+10n} 0 {treset+3*tclk} 0 {treset+3*tclk+10n} {vdd})
@@ -21,8 +25,8 @@ VCPAR CPAR 0 5
 
 .control
 set num_threads=1
-save v(PW) v(SYNC)
-tran 100n 800u
-wrdata startup.txt v(PW) v(SYNC)
+save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
+tran 100n $&tstop
+wrdata startup.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 .endc
 .end

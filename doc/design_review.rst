@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second reading of the plan against the specification added case 11. Each finding below names the failing
-case, its severity, the fix taken and the bench that covers it. Where a covering bench's row is still unmet,
-signoff/pending says so.
+A second reading of the plan against the specification added case 11. The changes after the first build (the
+co-simulated sequencer, the servo update judged as charge and the drawn amplifier's own configuration) had
+the same review, which gave cases 12 to 16. Each finding below names the failing case, its severity, the fix
+taken and the bench that covers it. Where a covering bench's row is still unmet, signoff/pending says so.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +84,38 @@ signoff/pending says so.
      - The noise figure is the root sum of squares of all five budget terms, each from its own .noise run and
        referred to fF of C1 - C2.
      - noise bench, which prints each term
+   * - 12
+     - A servo sample capacitor whose plates float across the plate edge also delivers its floating plate's
+       parasitic times the 1 V jump seen there, 2 to 5 fC per update against about 1 fC for 1% of I_S, so
+       I_S settles 2 to 5% off and codes 00 and 11 and +FS move 2 to 5% FS.
+     - blocks function and self-test rows
+     - The update is judged as charge, below 0.3 fC per window besides the sampled difference. Floating top
+       plates go to the hold integrator's input and bottom plates to vr.
+     - block_rampgen bench (update charge per window); convert and parasitic benches (servo equilibrium error)
+   * - 13
+     - A phase margin fitted to a closed-loop response of the extracted amplifier contains the feedforward
+       zero of C_F and reads 35 to 63 degrees for a loop that has 87.
+     - blocks the drawn cell's stability rows
+     - The drawn cell brings its loop breaks out as pin pairs, joined in the top level, and its bench uses
+       Tian's method between them.
+     - the drawn cell's stability bench (not built yet, listed in signoff/pending)
+   * - 14
+     - Comparing the two sequencer views at r = 0 hides a servo difference, because PW(0) is 14 T whatever
+       the ramp current is.
+     - hides a view difference
+     - The views are compared at r = -1/4 and +1/4, within 0.2% FS, and every gate-level run fails when SYNC
+       edges are not 64 clocks apart.
+     - power bench at tt (row view_agreement); make views at slow_cold and at half the time step
+   * - 15
+     - About 145 whole-circuit frames with the sequencer at transistor level need 190 to 215 CPU minutes.
+     - CI time
+     - Every whole-circuit bench but power co-simulates the sequencer, and every run stops after the last PW
+       edge it needs.
+     - CPU time printed by .ci/run
+   * - 16
+     - In co-simulation the flops stay unknown until the first clock edge at 15 us, while in silicon the
+       asynchronous reset acts from about 0.6 V of supply.
+     - start-up and every first frame
+     - The bench clock runs from time zero through a kit buffer on VDD, and a co-simulated run fails when any
+       sequencer output is unknown once VDD passes 90%.
+     - every co-simulated whole-circuit run

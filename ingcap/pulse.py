@@ -10,9 +10,13 @@ CLOCKS_PER_FRAME = 64
 FULL_SCALE = 0.25
 PW_OFFSET_CLOCKS = 14.0
 PW_GAIN_CLOCKS = 40.0
-FEEDBACK_CAP = 12e-12
-SERVO_SLOPE_CLOCKS = (8.0, 14.5)
+SERVO_WINDOW_CLOCKS = (6.0, 15.0)
+SERVO_PLATE_CLOCKS = (5.2, 15.0)
+SERVO_SAMPLE_CLOCKS = 10.0
 SETTLED_CLOCKS = 0.1
+SUPPLY_UP = 0.9
+LAST_FRAME_CLOCKS = 46.0
+COLUMNS = ("pw", "sync", "vdd", "unknown", "vod", "plate", "isrc", "isnk")
 
 
 class MeasureError(Exception):
@@ -76,8 +80,8 @@ def frame_starts(time, sync, level, split=()):
     return segments, frame / CLOCKS_PER_FRAME
 
 
-def frame_record(time, vectors, begin, end, clock, level):
-    """Pulse count and width (in clocks) of the frame [begin, end), and its servo current if Vod is given."""
+def frame_record(time, vectors, begin, end, clock, level, csum=None):
+    """Pulse count and width (in clocks) of the frame [begin, end), and its servo figures where recorded."""
     rises, falls = crossings(time, vectors["pw"], level)
     rises = rises[(rises >= begin) & (rises < end)]
     falls = falls[(falls >= begin) & (falls < end)]
@@ -88,25 +92,68 @@ def frame_record(time, vectors, begin, end, clock, level):
         "count": len(rises) if len(rises) == len(falls) else -1,
         "width": (falls[0] - rises[0]) / clock if single else np.nan,
     }
-    if "vod" in vectors:
-        early, late = (begin + clocks * clock for clocks in SERVO_SLOPE_CLOCKS)
-        rise = np.interp(late, time, vectors["vod"]) - np.interp(early, time, vectors["vod"])
-        record["servo_na"] = FEEDBACK_CAP * rise / (late - early) / 2 * 1e9
+    if csum is not None:
+        record["servo_na"], record["servo_error_pct"] = servo(time, vectors, begin, clock, csum)
     return record
 
 
-def measure(path, vdd, frames, vod=False, split=()):
-    """Records of the listed frames; frame k counts SYNC rises from 0 within its segment, as (segment, k)."""
-    names = ("pw", "sync", "vod") if vod else ("pw", "sync")
-    time, vectors = read_wrdata(path, names)
+def servo(time, vectors, begin, clock, csum):
+    """Servo current I_S in nA, and its error against Vex (C1 + C2) / (20 T) in percent."""
+    early, late = (begin + clocks * clock for clocks in SERVO_WINDOW_CLOCKS)
+    if late > time[-1]:
+        raise MeasureError(f"frame at {begin * 1e6:.3f} us: the run ends inside the servo window")
+    window = np.concatenate(([early], time[(time > early) & (time < late)], [late]))
+    source = abs(np.trapezoid(np.interp(window, time, vectors["isrc"]), window))
+    sink = abs(np.trapezoid(np.interp(window, time, vectors["isnk"]), window))
+    current = (source + sink) / 2 / (late - early)
+    high, low = (np.interp(begin + clocks * clock, time, vectors["plate"]) for clocks in SERVO_PLATE_CLOCKS)
+    swing = high - low
+    if swing <= 0:
+        raise MeasureError(f"frame at {begin * 1e6:.3f} us: the plate does not fall in the servo window")
+    return current * 1e9, (current * 2 * SERVO_SAMPLE_CLOCKS * clock / (swing * csum) - 1) * 100
+
+
+def check_known(time, vectors, vdd):
+    """Fail when the co-simulated sequencer still has an unknown output once the supply is up."""
+    up = np.nonzero(vectors["vdd"] >= SUPPLY_UP * vdd)[0]
+    if not len(up):
+        raise MeasureError(f"the supply never reaches {SUPPLY_UP:.0%} of {vdd} V")
+    late = vectors["unknown"][up[0]:] > vdd / 2
+    if np.any(late):
+        at = time[up[0] + np.argmax(late)]
+        raise MeasureError(f"a sequencer output is unknown at {at * 1e6:.3f} us, after the supply reached {SUPPLY_UP:.0%}")
+
+
+def measure(path, vdd, frames, columns=("pw", "sync"), split=(), csum=None):
+    """Records of the listed frames; frame k counts SYNC rises from 0 within its segment, as (segment, k).
+
+    The last frame of a segment may end with the run, which stops at the last PW edge it needs."""
+    unknown = [name for name in columns if name not in COLUMNS]
+    if unknown or "pw" not in columns or "sync" not in columns:
+        raise MeasureError(f"columns {','.join(columns)}: need pw and sync, and only {','.join(COLUMNS)}")
+    if ("unknown" in columns) != ("vdd" in columns):
+        raise MeasureError("the unknown-output check needs both vdd and unknown")
+    servo = {"plate", "isrc", "isnk"}
+    if csum is not None and not servo <= set(columns):
+        raise MeasureError("the servo error needs plate, isrc and isnk")
+    time, vectors = read_wrdata(path, columns)
+    if "unknown" in vectors:
+        check_known(time, vectors, vdd)
     level = vdd / 2
     segments, clock = frame_starts(time, vectors["sync"], level, split)
     records = {}
     for segment, index in frames:
-        if segment >= len(segments) or index + 1 >= len(segments[segment]):
+        if segment >= len(segments) or index >= len(segments[segment]):
             raise MeasureError(f"frame {index} of segment {segment} is not complete in {path}")
         starts = segments[segment]
-        records[segment, index] = frame_record(time, vectors, starts[index], starts[index + 1], clock, level)
+        begin = starts[index]
+        if index + 1 < len(starts):
+            end = starts[index + 1]
+        elif segment + 1 == len(segments) and time[-1] >= begin + LAST_FRAME_CLOCKS * clock:
+            end = time[-1]
+        else:
+            raise MeasureError(f"frame {index} of segment {segment} is not complete in {path}")
+        records[segment, index] = frame_record(time, vectors, begin, end, clock, level, csum)
     return records, clock
 
 
@@ -165,8 +212,8 @@ def figures(kind, records, expect):
         lines.append(f"zero_error_pct_fs = {error_pct_fs(need_width(records, key), ratio):.4f}")
     elif kind == "selftest":
         if len(expect) != 4:
-            raise MeasureError("selftest needs four code frames, in code order")
-        for code, key in enumerate(sorted(expect)):
+            raise MeasureError("selftest needs four code frames")
+        for code, key in enumerate(sorted(expect, key=expect.get)):
             error = error_pct_fs(need_width(records, key), expect[key])
             lines.append(f"code{code}_error_pct_fs = {abs(error):.4f}")
     elif kind == "parasitic":
@@ -189,6 +236,9 @@ def figures(kind, records, expect):
         lines.append(f"settle_frames = {max(counts)}")
     elif kind != "none":
         raise MeasureError(f"unknown figure kind {kind!r}")
+    servo = [records[key]["servo_error_pct"] for key in sorted(expect) if "servo_error_pct" in records[key]]
+    if servo:
+        lines.append(f"servo_error_pct = {worst(servo):.4f}")
     return lines
 
 
@@ -208,14 +258,20 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--frame", action="append", default=[], help="[SEGMENT:]INDEX=RATIO")
     parser.add_argument("--figures", default="none")
-    parser.add_argument("--vod", action="store_true", help="the file holds Vod as a third vector")
+    parser.add_argument("--columns", default="pw,sync", help="the file's vectors in order, from " + ",".join(COLUMNS))
+    parser.add_argument("--view", choices=("cosim", "transistor"), required=True,
+                        help="cosim runs must record vdd and unknown")
+    parser.add_argument("--csum", type=float, help="C1 + C2 in farads, for the servo error")
     parser.add_argument("--split", type=float, action="append", default=[], help="a second reset, in seconds")
     args = parser.parse_args(argv)
     try:
         expect = dict(parse_frame(item) for item in args.frame)
         if not expect:
             raise MeasureError("no --frame given")
-        records, clock = measure(args.file, args.vdd, expect, vod=args.vod, split=args.split)
+        columns = tuple(args.columns.split(","))
+        if args.view == "cosim" and not {"vdd", "unknown"} <= set(columns):
+            raise MeasureError("a co-simulated run must record vdd and unknown")
+        records, clock = measure(args.file, args.vdd, expect, columns, args.split, args.csum)
         lines = [f"clock_ns = {clock * 1e9:.4f}"]
         for (segment, index), record in sorted(records.items()):
             name = f"frame{index}" if not args.split else f"segment{segment}_frame{index}"
@@ -223,6 +279,8 @@ def main(argv=None):
             if np.isfinite(record["width"]):
                 lines.append(f"{name}_width_clocks = {record['width']:.5f}")
                 lines.append(f"{name}_ratio = {ratio_from_width(record['width']):.6f}")
+            if "servo_error_pct" in record:
+                lines.append(f"{name}_servo_error_pct = {record['servo_error_pct']:.4f}")
         lines += figures(args.figures, records, expect)
     except MeasureError as error:
         print(f"pulse: {error}", file=sys.stderr)

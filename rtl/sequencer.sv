@@ -118,15 +118,17 @@ module sequencer (
     end
 
   // PULSE WIDTH
-  // pw sets on the first cmp rise in phase B; pw_f sets on the first cmp fall
-  // in phase C and clears pw. The gated clear pw_rn cannot glitch: clr_n and
-  // pw_f never move in opposite directions at the same time.
-  logic pw_f, pw_rn;
-  assign pw_rn = clr_n & ~pw_f;
+  // pw sets on the first rise of cmp & up: the first cmp rise in phase B, or the start of B when cmp
+  // is already high (over-range, where the pedestal dip can be too small for the comparator to fall).
+  // pw_f sets on the first cmp fall in phase C and clears pw. The gated clear pw_rn cannot glitch:
+  // clr_n and pw_f never move in opposite directions at the same time.
+  logic pw_f, pw_rn, pw_set;
+  assign pw_rn  = clr_n & ~pw_f;
+  assign pw_set = cmp & up;
 
-  always_ff @(posedge cmp or negedge pw_rn)
+  always_ff @(posedge pw_set or negedge pw_rn)
     if (!pw_rn) pw <= 1'b0;
-    else        pw <= up | pw;
+    else        pw <= 1'b1;
 
   always_ff @(negedge cmp or negedge clr_n)
     if (!clr_n) pw_f <= 1'b0;

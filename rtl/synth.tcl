@@ -1,5 +1,6 @@
 # Yosys synthesis of rtl/sequencer.sv to a flat sky130_fd_sc_hd JSON netlist.
-# Environment: PDK_ROOT (default /opt/pdk), SEQ_JSON (default build/seq/sequencer.json).
+# Environment: PDK_ROOT (default /opt/pdk), SEQ_JSON (default build/seq/sequencer.json),
+# SEQ_VERILOG (default build/seq/sequencer.v).
 yosys -import
 
 proc env_or {name default} {
@@ -10,6 +11,7 @@ set pdk [env_or PDK_ROOT /opt/pdk]
 set lib $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set src [file join [file dirname [info script]] sequencer.sv]
 set out [env_or SEQ_JSON build/seq/sequencer.json]
+set out_verilog [env_or SEQ_VERILOG build/seq/sequencer.v]
 
 # Cells that the kit lists as DRC-excluded are kept out of the netlist.
 set dont_use {}
@@ -38,3 +40,4 @@ stat -liberty $lib
 # WRITE
 hierarchy -purge_lib
 write_json $out
+write_verilog -noattr -noexpr $out_verilog

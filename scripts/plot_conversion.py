@@ -12,9 +12,10 @@ from ingcap import pulse
 
 
 def main(source, target):
-    time, vectors = pulse.read_wrdata(source, ("pw", "sync", "vod"))
+    time, vectors = pulse.read_wrdata(source, ("pw", "sync", "vdd", "unknown", "vod"))
     segments, clock = pulse.frame_starts(time, vectors["sync"], vectors["sync"].max() / 2)
-    begin, end = segments[0][1], segments[0][2]
+    begin = segments[0][1]
+    end = min(begin + pulse.CLOCKS_PER_FRAME * clock, time[-1])
     inside = (time >= begin) & (time <= end)
     clocks = (time[inside] - begin) / clock
 

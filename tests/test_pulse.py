@@ -10,8 +10,8 @@ VDD = 1.8
 KNOWN = {(0, 0): 0.25, (0, 1): -0.25}
 
 
-def known(name="known.txt", frames=KNOWN):
-    records, clock = pulse.measure(CASES / name, VDD, frames)
+def known(name="known.txt", frames=KNOWN, columns=("pw", "sync"), csum=None):
+    records, clock = pulse.measure(CASES / name, VDD, frames, columns, csum=csum)
     return records, clock
 
 
@@ -80,7 +80,62 @@ def test_garbled_file_fails():
 
 def test_frame_beyond_the_run_fails():
     with pytest.raises(pulse.MeasureError, match="not complete"):
-        known(frames={(0, 2): 0.0})
+        known(frames={(0, 3): 0.0})
+
+
+def test_last_frame_ends_with_the_run():
+    records, _ = known("open.txt")
+    assert records[0, 1]["width"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_run_stopped_before_the_pw_fall_has_no_pulse():
+    with pytest.raises(pulse.MeasureError, match="not complete"):
+        known("short.txt", frames={(0, 1): -0.25})
+
+
+COSIM = ("pw", "sync", "vdd", "unknown")
+
+
+def test_outputs_known_before_the_supply_is_up():
+    records, _ = known("cosim.txt", columns=COSIM)
+    assert records[0, 0]["width"] == pytest.approx(24.0, abs=1e-3)
+
+
+def test_output_unknown_after_the_supply_is_up_fails():
+    with pytest.raises(pulse.MeasureError, match="unknown at 9.500 us"):
+        known("unknown_late.txt", columns=COSIM)
+
+
+def test_unknown_check_needs_the_supply():
+    with pytest.raises(pulse.MeasureError, match="needs both"):
+        known("cosim.txt", columns=("pw", "sync", "unknown"))
+
+
+SERVO = ("pw", "sync", "plate", "isrc", "isnk")
+
+
+def test_servo_error_known_answer():
+    records, _ = known("servo.txt", columns=SERVO, csum=4e-12)
+    for key in KNOWN:
+        assert records[key]["servo_error_pct"] == pytest.approx(1.0, abs=0.01)
+        assert records[key]["servo_na"] == pytest.approx(1.01 * 1.8 * 4e-12 / (20 * 1.5625e-6) * 1e9, rel=1e-4)
+
+
+def test_servo_error_follows_the_summed_capacitance():
+    records, _ = known("servo.txt", columns=SERVO, csum=2e-12)
+    assert records[0, 0]["servo_error_pct"] == pytest.approx(102.0, abs=0.02)
+
+
+def test_servo_error_is_printed_as_the_worst():
+    records = {(0, 1): {"count": 1, "width": 4.0, "servo_error_pct": -0.4},
+               (0, 2): {"count": 1, "width": 24.0, "servo_error_pct": 0.7}}
+    lines = pulse.figures("convert", records, {(0, 1): -0.25, (0, 2): 0.25})
+    assert figure(lines, "servo_error_pct") == pytest.approx(0.7)
+
+
+def test_servo_error_needs_its_vectors():
+    with pytest.raises(pulse.MeasureError, match="plate, isrc and isnk"):
+        known("cosim.txt", columns=COSIM, csum=4e-12)
 
 
 @pytest.mark.parametrize("values", [[1.0, -3.0, 2.0], [-3.0, 2.0, 1.0], [2.0, 1.0, -3.0]])
@@ -132,12 +187,19 @@ def test_frame_argument():
 
 
 def test_cli_fails_on_missing_file(capsys):
-    assert pulse.main([str(CASES / "absent.txt"), "--vdd", "1.8", "--frame", "0=0"]) == 1
+    assert pulse.main([str(CASES / "absent.txt"), "--view", "transistor", "--vdd", "1.8", "--frame", "0=0"]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
+def test_cli_cosim_run_must_record_the_unknown_flag(capsys):
+    args = [str(CASES / "known.txt"), "--view", "cosim", "--vdd", "1.8", "--frame", "0=0.25"]
+    assert pulse.main(args) == 1
+    assert "must record vdd and unknown" in capsys.readouterr().err
+
+
 def test_cli_prints_figures(capsys):
-    args = [str(CASES / "known.txt"), "--vdd", "1.8", "--frame", "0=0.25", "--frame", "1=-0.25", "--figures", "convert"]
+    args = [str(CASES / "known.txt"), "--view", "transistor", "--vdd", "1.8", "--frame", "0=0.25", "--frame", "1=-0.25",
+            "--figures", "convert"]
     assert pulse.main(args) == 0
     out = capsys.readouterr().out
     assert "frame0_width_clocks = 24.00" in out

@@ -21,26 +21,50 @@ def value_at(points, time):
     return points[-1][1]
 
 
-def write(name, pw_edges, frames=3, cut=None):
-    end = frames * FRAME
+def write(name, pw_edges, frames=3, cut=None, extra=(), end=None):
+    """A wrdata file of PW, SYNC and any extra (points) vectors on the union of their time points."""
+    end = frames * FRAME if end is None else end
     sync = signal([(k * FRAME, k * FRAME + T) for k in range(frames)], end)
-    pw = signal(pw_edges, end)
-    times = sorted({t for t, _ in sync} | {t for t, _ in pw})
-    lines = [f" {t:.12e}  {value_at(pw, t):.6e}  {t:.12e}  {value_at(sync, t):.6e}" for t in times]
+    vectors = [signal(pw_edges, end), sync, *extra]
+    times = sorted({t for points in vectors for t, _ in points if t <= end})
+    lines = ["".join(f" {t:.12e}  {value_at(points, t):.6e}" for points in vectors) for t in times]
     text = "\n".join(lines) + "\n"
     if cut is not None:
-        text = text[:cut]
+        text = "\n".join(lines[:cut]) + "\n" + lines[cut][:30]
     with open(name, "w") as handle:
         handle.write(text)
 
 
+KNOWN = [(38.0 * T, 62.0 * T), (FRAME + 43.0 * T, FRAME + 47.0 * T)]
+
 # frame 0: 24 clocks (r = +1/4) from 38.0 T; frame 1: 4 clocks (r = -1/4) from 43.0 T
-write("known.txt", [(38.0 * T, 62.0 * T), (FRAME + 43.0 * T, FRAME + 47.0 * T)])
+write("known.txt", KNOWN)
 # frame 1 has its edges swapped: PW is high from before the frame start to 43 T and rises again at 47 T
 write("swapped.txt", [(38.0 * T, 62.0 * T), (FRAME - 0.5 * T, FRAME + 43.0 * T), (FRAME + 47.0 * T, 2 * FRAME + 1.0 * T)])
 # frame 0: two pulses (a glitch in B)
 write("double.txt", [(38.0 * T, 40.0 * T), (41.0 * T, 62.0 * T), (FRAME + 43.0 * T, FRAME + 47.0 * T)])
 # cut in the middle of a line
-write("truncated.txt", [(38.0 * T, 62.0 * T), (FRAME + 43.0 * T, FRAME + 47.0 * T)], cut=1000)
+write("truncated.txt", KNOWN, cut=12)
 with open("garbled.txt", "w") as handle:
     handle.write(" 0.000000e+00  0.0  0.000000e+00  0.0\n 1.0e-9  nan?  1.0e-9  1.8\n")
+
+# the run stops at clock 48 of frame 1, after its PW fall at 47 T
+write("open.txt", KNOWN, frames=2, end=FRAME + 48.0 * T)
+# the run stops at clock 45 of frame 1, before its PW fall
+write("short.txt", KNOWN, frames=2, end=FRAME + 45.0 * T)
+
+# co-simulated: VDD ramps to 1.8 V in 10 us and reaches 90% at 9 us; UNKNOWN falls at 8 us, or at 9.5 us
+SUPPLY = [(0.0, 0.0), (10e-6, 1.8), (3 * FRAME, 1.8)]
+write("cosim.txt", KNOWN, extra=(SUPPLY, [(0.0, 1.8), (8e-6, 1.8), (8e-6 + EDGE, 0.0), (3 * FRAME, 0.0)]))
+write("unknown_late.txt", KNOWN, extra=(SUPPLY, [(0.0, 1.8), (9.5e-6, 1.8), (9.5e-6 + EDGE, 0.0), (3 * FRAME, 0.0)]))
+
+# servo: the plate falls 1.8 V at 5.5 T and rises at 18.5 T in each frame, C1 + C2 = 4 pF, and both
+# servo branches carry 1.01 Vex (C1 + C2) / (20 T) with the sign of an ngspice drain current: +1.00%
+SERVO = 1.01 * 1.8 * 4e-12 / (20 * T)
+plate = [(0.0, 1.8)]
+for k in range(3):
+    plate += [(k * FRAME + 5.5 * T, 1.8), (k * FRAME + 5.5 * T + 20e-9, 0.0),
+              (k * FRAME + 18.5 * T, 0.0), (k * FRAME + 18.5 * T + 20e-9, 1.8)]
+plate.append((3 * FRAME, 1.8))
+current = [(0.0, -SERVO), (3 * FRAME, -SERVO)]
+write("servo.txt", KNOWN, extra=(plate, current, current))

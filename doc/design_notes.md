@@ -34,9 +34,9 @@ synthesized netlist is correct in Icarus with the kit's Verilog models, so this 
 netlists carry no junction or wiring capacitance, and their internal latch nodes hold only gate charge, so a
 step that the error control accepts can carry a latch through both clock phases at once. Breakpoints every
 200 ps along each clock edge, KLU, gear integration alone, reltol 1e-4 and trtol 1 did not cure it. A 10 fF
-shunt on every node (ngspice's cshunt, set in the sign-off configuration) did, and so did 10 ns clock edges.
-The configuration keeps the shunt, which is also a fair estimate of the wiring on each routed net, and every
-whole-circuit measurement fails when SYNC edges are not one frame apart, so a miscount cannot pass unseen.
+shunt on every node (ngspice's cshunt) did in a trial, and so did 10 ns clock edges. Neither was kept: the
+sign-off configuration sets no shunt, and the staggered clock edges of the next note are the cure. Every
+transistor-view measurement fails when SYNC edges are not one frame apart, so a miscount cannot pass unseen.
 
 ## Repeated PWL clock lost its breakpoints
 The first cure tried for the miscounting flip-flops was a clock PWL with a point every 200 ps along each edge,
@@ -84,3 +84,19 @@ With 100 nA of bias and 1.8 pF of decoupling on VBN, VBP and VCM, VCM reached 0.
 the supply. The benches release RSTN 10 us after the supply ramp, so the calibration frame starts with the
 amplifier's common mode and the servo reference still moving. Either the reset must be held longer (a
 power-on time for the datasheet) or the bias needs a start-up boost; neither is done yet.
+
+## Co-simulated outputs stepped back behind Icarus
+With the sequencer co-simulated through d_cosim at its default output delay of 1 ns, the offset bench at tt
+printed four 'time reversal' errors of the Icarus shim at 208.58 us, where CMP falls in phase C. An output
+that Icarus makes more than the delay before the end of an accepted analog step makes d_cosim cut the step,
+and ngspice then steps again from the step's start, behind the time Icarus has reached. The d_cosim model now
+delays every output by 100 ns, the benches' largest time step, so no output falls that far back. Every
+control and both PW edges move together, so the frame and the pulse width are unchanged, and the run got
+no error and took 56 CPU-s for 230 us.
+
+## Over-range frame without a pulse
+In the first co-simulated convert run at tt the frame at r = 0.32 gave no pulse. At that input the pedestal
+takes the integrator only 10 to 20 mV below zero in phase A, so the comparator may not fall before B and
+has no rise in B to set PW. PW now sets on the first rise of CMP and UP, which is the first CMP rise in B or
+the start of B when CMP is already high, and the over-range frame then gave one pulse of 28.5 clocks,
+clipped at the start of B.
