@@ -1,0 +1,35 @@
+from pathlib import Path
+
+import pytest
+
+from ingcap import pulse, views
+
+CASES = Path(__file__).parent / "cases" / "views"
+EXPECT = {(0, 1): -0.25, (0, 2): 0.25}
+
+
+def test_known_difference():
+    records, difference = views.compare(CASES, 1.8, EXPECT)
+    assert records["gates"][0, 1]["width"] == pytest.approx(4.0, abs=1e-3)
+    assert records["cosim"][0, 2]["width"] == pytest.approx(23.99, abs=1e-3)
+    assert difference == pytest.approx(0.2, abs=1e-3)
+
+
+def test_difference_keeps_its_worst_in_either_order():
+    _, difference = views.compare(CASES, 1.8, {(0, 2): 0.25, (0, 1): -0.25})
+    assert difference == pytest.approx(0.2, abs=1e-3)
+
+
+def test_cosim_view_without_the_unknown_flag_fails():
+    with pytest.raises(pulse.MeasureError, match="columns"):
+        views.compare(CASES / "nounknown", 1.8, EXPECT)
+
+
+def test_missing_folder_fails(capsys):
+    assert views.main([str(CASES / "absent"), "--vdd", "1.8", "--frame", "1=-0.25"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_cli_prints_the_difference(capsys):
+    assert views.main([str(CASES), "--vdd", "1.8", "--frame", "1=-0.25", "--frame", "2=0.25"]) == 0
+    assert "view_difference_pct_fs = 0.2000" in capsys.readouterr().out
