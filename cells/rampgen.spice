@@ -41,6 +41,16 @@ XI14P rb RSTH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XI14N rb RSTH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min inverter
 XI15P ri rb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ min buffer
 XI15N ri rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min buffer
+* Update phases: tv (t on vr) is low whenever UPD or ui is high, so t never joins x to vr;
+* ud and ui2 follow ui a few ns late, so the joins move charge only while t is on x.
+XG7P g7 UPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR, t on vr
+XG8P tv ui g7 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR, t on vr
+XG7N tv UPD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR, t on vr
+XG8N tv ui VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR, t on vr
+XI16P ud ui VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, delays the joins
+XI16N ud ui VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, delays the joins
+XI17P ui2 ud VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, delays the joins
+XI17N ui2 ud VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, delays the joins
 
 * NMOS SINKS ON VH
 XNS1 ns1 vh VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=16 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ unit, 115 nA at preset; long for matching
@@ -94,8 +104,8 @@ XVS vr ri VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * SERVO INTEGRATOR
 * PMOS pair: with its inputs near VBN an NMOS pair left its tail without headroom.
-XO1 o1 vr ot VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, large for offset
-XO2 vh x ot VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, large for offset
+XO1 o1 vr ot VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, large for offset; L=8 for drain rejection
+XO2 vh x ot VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input pair, as XO1
 XO3 o1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long for offset
 XO4 vh o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long for offset
 XO5 ot VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail, about 40 nA
@@ -106,33 +116,51 @@ XCH x vh sky130_fd_pr__cap_mim_m3_1 w=37.6 l=37.6 $ hold, 2.85 pF, 2.5 at cap lo
 XWH vh ri x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ preset, min switch
 
 * SAMPLES
-* Each sample is a series pair, OUTP and OUTN each against vr. At UPD the pair's bottom
-* plates join and float, so output common mode and bottom-plate parasitics cancel.
-XCAP ar ap sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ 0.42 pF, sets the update gain
-XCAN vr an sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ equal unit
-XCBN br bn sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ equal unit
-XCBP vr bp sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ equal unit
-XT1N ap s1i OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTP at 5
-XT1P ap s1b OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTP at 5
-XT2N an s1i OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTN at 5
-XT2P an s1b OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTN at 5
-XT3N ar s1i vr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L trimmed with XD1 for zero update offset
-XD1 ar s1b ar VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, takes back the injection
-XT4N bp s2i OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTP at 15
-XT4P bp s2b OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTP at 15
-XT5N bn s2i OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTN at 15
-XT5P bn s2b OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTN at 15
-XT6N br s2i vr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT3N
-XD2 br s2b br VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, as XD1
+* Each sample is a series pair: top plate t (or vr) to a bottom plate on OUTP or OUTN. The top
+* plate t stays on vr from the sample until the update, so the bottom plates never float as a
+* pair: each is held by its capacitor to a driven node, and nothing outside can move its level.
+* At UPD t moves from vr to x and each pair's bottom plates join: pair A gives x -C/2 Vod(5),
+* pair B +C/2 Vod(15). Equal bottom plates cancel their parasitics and injection inside a pair;
+* the pairs cancel what is left when Vod(15) = Vod(5).
+XCA1 t ap sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ 0.42 pF, sets the update gain
+XCA2 vr an sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ equal unit
+XCB1 t bn sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ equal unit
+XCB2 vr bp sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 $ equal unit
+* Each sample switch is a transmission gate whose PMOS side is a T: OUTP overshoots VDD by
+* 0.26 V at the plate edge, and a PMOS held at VDD (an lvt one leaks 0.3 uA there) would feed
+* the held plate. Off, the middle node sits on VCM, so the inner PMOS never sees the overshoot.
+XT1N ap s1i OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, OUTP at 5; lvt for 0.8 V at ss
+XT1P ma s1b OUTP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ outer PMOS, passes 0.9 V at ss
+XT1Q ap s1b ma VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ inner PMOS, as XT1P
+XT1C ma s1b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, middle to VCM when off
+XT2N an s1i OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT1N, OUTN at 5
+XT2P mb s1b OUTN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XT1P
+XT2Q an s1b mb VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XT1Q
+XT2C mb s1b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT1C
+XT4N bp s2i OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT1N, OUTP at 15
+XT4P mc s2b OUTP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XT1P
+XT4Q bp s2b mc VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XT1Q
+XT4C mc s2b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT1C
+XT5N bn s2i OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT1N, OUTN at 15
+XT5P md s2b OUTN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XT1P
+XT5Q bn s2b md VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XT1Q
+XT5C md s2b VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT1C
 
 * UPDATE
-* Pair A gives x -C/2 Vod(5), pair B +C/2 Vod(15): vh moves by -C/2 (Vod15 - Vod5) / C_H.
-XU1N ap ui an VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, joins pair A
-XU1P ap ub an VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, joins pair A
-XU2N bp ui bn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, joins pair B
-XU2P bp ub bn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, joins pair B
-XU3N ar ui x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, A's OUTP side to x
-XU4N br ui x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, B's OUTN side to x
+* t changes over from vr to x and back without overlap. Equal switches at one voltage: what
+* XT3 leaves on t when it opens, XU3 takes back when it opens.
+XT3 t tv vr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min, t on vr outside UPD
+XU3 t ui x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT3, t on x in UPD
+* The joins close after t reaches x and open after it leaves; a dummy on each side gives back
+* the channel charge that a join takes from its pair (two fingers, so one width bin for all).
+XU1A ap ui2 an VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ joins pair A; lvt for 0.85 V at ss
+XU1B ap ui2 an VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second finger, dummies' width bin
+XD1 ap ud ap VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, one join finger
+XD2 an ud an VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, one join finger
+XU2A bp ui2 bn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ joins pair B, as XU1A
+XU2B bp ui2 bn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XU1B
+XD3 bp ud bp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, as XD1
+XD4 bn ud bn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ dummy, as XD1
 
 * FLOOR
 * Below about 60% of nominal current the replica loses to its reference, g rises and pulls
