@@ -1,11 +1,14 @@
-* rampgen block bench: currents, ratio, update gain, preset, floor, supply
+* rampgen block bench: currents, ratio, update gain and update charge, preset, floor, supply
 * Written by scripts/make_block_rampgen.py; edit that and rerun it.
 
 * The amplifier's virtual grounds: INP and INN held at VCM, currents measured.
-* OUTP and OUTN emulate the amplifier output: Vod rises 60 mV a clock under I_S,
-* the plate steps it by -0.6 V at 5.5. Frame 0 from preset with Vod(15) = Vod(5),
-* frame 1 with Vod(15) - Vod(5) = +20 mV, frames 2 and 3 with no plate charge
-* (+0.6 V), frame 4 measures the floor.
+* OUTP and OUTN emulate the amplifier output as the whole circuit shows it at tt: Vod rises under
+* I_S, and at the plate edge (5.5) both outputs jump, OUTP 0.26 V above VDD for 50 ns (the jump
+* scales with VDD), then settle. Frames: 0 zero window from preset, 1 calibration frame of three
+* zero windows, 2 zero window (ramp currents), 3 Vod(15) - Vod(5) = +20 mV, 4 zero window with
+* the output common mode at 15 20 mV above the earlier windows', 5 and 6 no plate charge (+0.6 V),
+* 7 the floor. A zero window has Vod(15) = Vod(5); its update charge is what the update puts on
+* the hold capacitor, read from x - vh where x has settled, before and after the update.
 .param T=1.5625u
 * The hold node integrates femtocoulombs: small gmin and tight tolerances, or the default gmin leaks pA.
 .option gmin=1e-15 reltol=1e-5 method=gear
@@ -19,76 +22,209 @@ EN in 0 VCM 0 1
 VIP ip INP 0
 VIN in INN 0
 VOP OUTP 0 PWL(
-+ 0u 0.85 3.125u 0.85 8.59375u 0.955 8.59875u 0.655 24.2188u 0.955 25u 0.955
-+ 25.02u 0.85 103.125u 0.85 108.594u 0.955 108.599u 0.655 124.219u 0.96553 125u 0.96553
-+ 125.02u 0.85 203.125u 0.85 208.594u 0.955 208.599u 0.955 224.219u 1.255 225u 1.255
-+ 225.02u 0.85 303.125u 0.85 308.594u 0.955 308.599u 0.955 324.219u 1.255 325u 1.255
-+ 325.02u 0.85 403.125u 0.85 408.594u 0.955 408.599u 0.655 424.219u 0.955 425u 0.955
-+ 425.02u 0.85)
++ 0u 0.8 3.124844u 0.8 3.125u 0.8 8.59375u 0.85005 8.595313u {0.85005+0.7395*vdd/1.8}
++ 8.596875u {0.85005+0.879*vdd/1.8} 8.598437u {0.85005+0.961*vdd/1.8} 8.601562u {0.85005+1.079*vdd/1.8} 8.604688u {0.85005+1.174*vdd/1.8} 8.609375u {0.85005+1.197*vdd/1.8}
++ 8.617188u {0.85005+1.1515*vdd/1.8} 8.625u {0.85005+1.102*vdd/1.8} 8.640625u {0.85005+1.018*vdd/1.8} 8.65625u {0.85005+0.945*vdd/1.8} 8.6875u {0.85005+0.809*vdd/1.8}
++ 8.71875u {0.85005+0.6775*vdd/1.8} 8.75u {0.85005+0.5455*vdd/1.8} 8.828125u {0.85005+0.279*vdd/1.8} 8.90625u {0.85005+0.121*vdd/1.8} 9.0625u {0.85005+-0.0005*vdd/1.8}
++ 9.21875u {0.85005+-0.06*vdd/1.8} 9.375u {0.85005+-0.08*vdd/1.8} 10.15625u {0.85005+-0.0765*vdd/1.8} 10.9375u {0.85005+-0.097*vdd/1.8} 12.5u {0.85005+-0.141*vdd/1.8}
++ 15.625u 0.79453 23.4375u 0.8429 25u 0.84431 25.02u 0.8 103.1248u 0.8
++ 103.125u 0.8 108.5938u 0.85005 108.5953u {0.85005+0.7395*vdd/1.8} 108.5969u {0.85005+0.879*vdd/1.8} 108.5984u {0.85005+0.961*vdd/1.8}
++ 108.6016u {0.85005+1.079*vdd/1.8} 108.6047u {0.85005+1.174*vdd/1.8} 108.6094u {0.85005+1.197*vdd/1.8} 108.6172u {0.85005+1.1515*vdd/1.8} 108.625u {0.85005+1.102*vdd/1.8}
++ 108.6406u {0.85005+1.018*vdd/1.8} 108.6563u {0.85005+0.945*vdd/1.8} 108.6875u {0.85005+0.809*vdd/1.8} 108.7188u {0.85005+0.6775*vdd/1.8} 108.75u {0.85005+0.5455*vdd/1.8}
++ 108.8281u {0.85005+0.279*vdd/1.8} 108.9063u {0.85005+0.121*vdd/1.8} 109.0625u {0.85005+-0.0005*vdd/1.8} 109.2188u {0.85005+-0.06*vdd/1.8} 109.375u {0.85005+-0.08*vdd/1.8}
++ 110.1563u {0.85005+-0.0765*vdd/1.8} 110.9375u {0.85005+-0.097*vdd/1.8} 112.5u {0.85005+-0.141*vdd/1.8} 115.625u 0.79453 123.4375u 0.8429
++ 125u 0.84431 125.02u 0.8 128.125u 0.8 133.5938u 0.85005 133.5953u {0.85005+0.7395*vdd/1.8}
++ 133.5969u {0.85005+0.879*vdd/1.8} 133.5984u {0.85005+0.961*vdd/1.8} 133.6016u {0.85005+1.079*vdd/1.8} 133.6047u {0.85005+1.174*vdd/1.8} 133.6094u {0.85005+1.197*vdd/1.8}
++ 133.6172u {0.85005+1.1515*vdd/1.8} 133.625u {0.85005+1.102*vdd/1.8} 133.6406u {0.85005+1.018*vdd/1.8} 133.6562u {0.85005+0.945*vdd/1.8} 133.6875u {0.85005+0.809*vdd/1.8}
++ 133.7188u {0.85005+0.6775*vdd/1.8} 133.75u {0.85005+0.5455*vdd/1.8} 133.8281u {0.85005+0.279*vdd/1.8} 133.9063u {0.85005+0.121*vdd/1.8} 134.0625u {0.85005+-0.0005*vdd/1.8}
++ 134.2188u {0.85005+-0.06*vdd/1.8} 134.375u {0.85005+-0.08*vdd/1.8} 135.1562u {0.85005+-0.0765*vdd/1.8} 135.9375u {0.85005+-0.097*vdd/1.8} 137.5u {0.85005+-0.141*vdd/1.8}
++ 140.625u 0.79453 148.4375u 0.8429 150u 0.84431 150.02u 0.8 153.125u 0.8
++ 158.5938u 0.85005 158.5953u {0.85005+0.7395*vdd/1.8} 158.5969u {0.85005+0.879*vdd/1.8} 158.5984u {0.85005+0.961*vdd/1.8} 158.6016u {0.85005+1.079*vdd/1.8}
++ 158.6047u {0.85005+1.174*vdd/1.8} 158.6094u {0.85005+1.197*vdd/1.8} 158.6172u {0.85005+1.1515*vdd/1.8} 158.625u {0.85005+1.102*vdd/1.8} 158.6406u {0.85005+1.018*vdd/1.8}
++ 158.6563u {0.85005+0.945*vdd/1.8} 158.6875u {0.85005+0.809*vdd/1.8} 158.7188u {0.85005+0.6775*vdd/1.8} 158.75u {0.85005+0.5455*vdd/1.8} 158.8281u {0.85005+0.279*vdd/1.8}
++ 158.9062u {0.85005+0.121*vdd/1.8} 159.0625u {0.85005+-0.0005*vdd/1.8} 159.2188u {0.85005+-0.06*vdd/1.8} 159.375u {0.85005+-0.08*vdd/1.8} 160.1562u {0.85005+-0.0765*vdd/1.8}
++ 160.9375u {0.85005+-0.097*vdd/1.8} 162.5u {0.85005+-0.141*vdd/1.8} 165.625u 0.79453 173.4375u 0.8429 175u 0.84431
++ 175.02u 0.8 203.1248u 0.8 203.125u 0.8 208.5938u 0.85005 208.5953u {0.85005+0.7395*vdd/1.8}
++ 208.5969u {0.85005+0.879*vdd/1.8} 208.5984u {0.85005+0.961*vdd/1.8} 208.6016u {0.85005+1.079*vdd/1.8} 208.6047u {0.85005+1.174*vdd/1.8} 208.6094u {0.85005+1.197*vdd/1.8}
++ 208.6172u {0.85005+1.1515*vdd/1.8} 208.625u {0.85005+1.102*vdd/1.8} 208.6406u {0.85005+1.018*vdd/1.8} 208.6562u {0.85005+0.945*vdd/1.8} 208.6875u {0.85005+0.809*vdd/1.8}
++ 208.7188u {0.85005+0.6775*vdd/1.8} 208.75u {0.85005+0.5455*vdd/1.8} 208.8281u {0.85005+0.279*vdd/1.8} 208.9062u {0.85005+0.121*vdd/1.8} 209.0625u {0.85005+-0.0005*vdd/1.8}
++ 209.2188u {0.85005+-0.06*vdd/1.8} 209.375u {0.85005+-0.08*vdd/1.8} 210.1562u {0.85005+-0.0765*vdd/1.8} 210.9375u {0.85005+-0.097*vdd/1.8} 212.5u {0.85005+-0.141*vdd/1.8}
++ 215.625u 0.79453 223.4375u 0.8429 225u 0.84431 225.02u 0.8 303.1248u 0.8
++ 303.125u 0.8 308.5938u 0.85005 308.5953u {0.85005+0.7395*vdd/1.8} 308.5969u {0.85005+0.879*vdd/1.8} 308.5984u {0.85005+0.961*vdd/1.8}
++ 308.6016u {0.85005+1.079*vdd/1.8} 308.6047u {0.85005+1.174*vdd/1.8} 308.6094u {0.85005+1.197*vdd/1.8} 308.6172u {0.85005+1.1515*vdd/1.8} 308.625u {0.85005+1.102*vdd/1.8}
++ 308.6406u {0.85005+1.018*vdd/1.8} 308.6562u {0.85005+0.945*vdd/1.8} 308.6875u {0.85005+0.809*vdd/1.8} 308.7188u {0.85005+0.6775*vdd/1.8} 308.75u {0.85005+0.5455*vdd/1.8}
++ 308.8281u {0.85005+0.279*vdd/1.8} 308.9062u {0.85005+0.121*vdd/1.8} 309.0625u {0.85005+-0.0005*vdd/1.8} 309.2188u {0.85005+-0.06*vdd/1.8} 309.375u {0.85005+-0.08*vdd/1.8}
++ 310.1562u {0.85005+-0.0765*vdd/1.8} 310.9375u {0.85005+-0.097*vdd/1.8} 312.5u {0.85005+-0.141*vdd/1.8} 315.625u 0.79739 323.4375u 0.8529
++ 325u 0.85574 325.02u 0.8 403.1248u 0.8 403.125u 0.8 408.5938u 0.85005
++ 408.5953u {0.85005+0.7395*vdd/1.8} 408.5969u {0.85005+0.879*vdd/1.8} 408.5984u {0.85005+0.961*vdd/1.8} 408.6016u {0.85005+1.079*vdd/1.8} 408.6047u {0.85005+1.174*vdd/1.8}
++ 408.6094u {0.85005+1.197*vdd/1.8} 408.6172u {0.85005+1.1515*vdd/1.8} 408.625u {0.85005+1.102*vdd/1.8} 408.6406u {0.85005+1.018*vdd/1.8} 408.6563u {0.85005+0.945*vdd/1.8}
++ 408.6875u {0.85005+0.809*vdd/1.8} 408.7188u {0.85005+0.6775*vdd/1.8} 408.75u {0.85005+0.5455*vdd/1.8} 408.8281u {0.85005+0.279*vdd/1.8} 408.9062u {0.85005+0.121*vdd/1.8}
++ 409.0625u {0.85005+-0.0005*vdd/1.8} 409.2187u {0.85005+-0.06*vdd/1.8} 409.375u {0.85005+-0.08*vdd/1.8} 410.1563u {0.85005+-0.0765*vdd/1.8} 410.9375u {0.85005+-0.097*vdd/1.8}
++ 412.5u {0.85005+-0.141*vdd/1.8} 415.625u 0.79453 423.4375u 0.8629 425u 0.86431 425.02u 0.8
++ 503.1248u 0.8 503.125u 0.8 523.4375u 1.19 525u 1.22 525.02u 0.8
++ 603.1248u 0.8 603.125u 0.8 623.4375u 1.19 625u 1.22 625.02u 0.8
++ 703.1248u 0.8 703.125u 0.8 708.5938u 0.85005 708.5953u {0.85005+0.7395*vdd/1.8} 708.5969u {0.85005+0.879*vdd/1.8}
++ 708.5984u {0.85005+0.961*vdd/1.8} 708.6016u {0.85005+1.079*vdd/1.8} 708.6047u {0.85005+1.174*vdd/1.8} 708.6094u {0.85005+1.197*vdd/1.8} 708.6172u {0.85005+1.1515*vdd/1.8}
++ 708.625u {0.85005+1.102*vdd/1.8} 708.6406u {0.85005+1.018*vdd/1.8} 708.6563u {0.85005+0.945*vdd/1.8} 708.6875u {0.85005+0.809*vdd/1.8} 708.7188u {0.85005+0.6775*vdd/1.8}
++ 708.75u {0.85005+0.5455*vdd/1.8} 708.8281u {0.85005+0.279*vdd/1.8} 708.9062u {0.85005+0.121*vdd/1.8} 709.0625u {0.85005+-0.0005*vdd/1.8} 709.2188u {0.85005+-0.06*vdd/1.8}
++ 709.375u {0.85005+-0.08*vdd/1.8} 710.1563u {0.85005+-0.0765*vdd/1.8} 710.9375u {0.85005+-0.097*vdd/1.8} 712.5u {0.85005+-0.141*vdd/1.8} 715.625u 0.79453
++ 723.4375u 0.8429 725u 0.84431 725.02u 0.8)
 VON OUTN 0 PWL(
-+ 0u 0.85 3.125u 0.85 8.59375u 0.745 8.59875u 1.045 24.2188u 0.745 25u 0.745
-+ 25.02u 0.85 103.125u 0.85 108.594u 0.745 108.599u 1.045 124.219u 0.73447 125u 0.73447
-+ 125.02u 0.85 203.125u 0.85 208.594u 0.745 208.599u 0.745 224.219u 0.445 225u 0.445
-+ 225.02u 0.85 303.125u 0.85 308.594u 0.745 308.599u 0.745 324.219u 0.445 325u 0.445
-+ 325.02u 0.85 403.125u 0.85 408.594u 0.745 408.599u 1.045 424.219u 0.745 425u 0.745
-+ 425.02u 0.85)
-VSRV SRV 0 PULSE({vdd} 0 {15.5*T} 2n 2n {48*T-2n} {64*T})
-VS1 SMP1 0 PULSE(0 {vdd} {4*T} 2n 2n {T-2n} {64*T})
-VS2 SMP2 0 PULSE(0 {vdd} {14*T} 2n 2n {T-2n} {64*T})
-VUPD UPD 0 PULSE(0 {vdd} {16*T} 2n 2n {T-2n} {64*T})
-VUP UP 0 PULSE(0 {vdd} {31.5*T} 2n 2n {14*T-2n} {64*T})
-VDN1 DN dnm PULSE(0 {vdd} {24.5*T} 2n 2n {7*T-2n} {64*T})
-VDN2 dnm 0 PULSE(0 {vdd} {45.5*T} 2n 2n {14*T-2n} {64*T})
++ 0u 0.8 3.124844u 0.8 3.125u 0.8 8.59375u 0.74995 8.595313u {0.74995+0.5745*vdd/1.8}
++ 8.596875u {0.74995+0.431*vdd/1.8} 8.598437u {0.74995+0.255*vdd/1.8} 8.601562u {0.74995+-0.029*vdd/1.8} 8.604688u {0.74995+-0.126*vdd/1.8} 8.609375u {0.74995+-0.163*vdd/1.8}
++ 8.617188u {0.74995+-0.1795*vdd/1.8} 8.625u {0.74995+-0.186*vdd/1.8} 8.640625u {0.74995+-0.202*vdd/1.8} 8.65625u {0.74995+-0.217*vdd/1.8} 8.6875u {0.74995+-0.251*vdd/1.8}
++ 8.71875u {0.74995+-0.2835*vdd/1.8} 8.75u {0.74995+-0.3155*vdd/1.8} 8.828125u {0.74995+-0.373*vdd/1.8} 8.90625u {0.74995+-0.397*vdd/1.8} 9.0625u {0.74995+-0.3915*vdd/1.8}
++ 9.21875u {0.74995+-0.378*vdd/1.8} 9.375u {0.74995+-0.364*vdd/1.8} 10.15625u {0.74995+-0.2995*vdd/1.8} 10.9375u {0.74995+-0.235*vdd/1.8} 12.5u {0.74995+-0.107*vdd/1.8}
++ 15.625u 0.7228 23.4375u 0.7571 25u 0.75569 25.02u 0.8 103.1248u 0.8
++ 103.125u 0.8 108.5938u 0.74995 108.5953u {0.74995+0.5745*vdd/1.8} 108.5969u {0.74995+0.431*vdd/1.8} 108.5984u {0.74995+0.255*vdd/1.8}
++ 108.6016u {0.74995+-0.029*vdd/1.8} 108.6047u {0.74995+-0.126*vdd/1.8} 108.6094u {0.74995+-0.163*vdd/1.8} 108.6172u {0.74995+-0.1795*vdd/1.8} 108.625u {0.74995+-0.186*vdd/1.8}
++ 108.6406u {0.74995+-0.202*vdd/1.8} 108.6563u {0.74995+-0.217*vdd/1.8} 108.6875u {0.74995+-0.251*vdd/1.8} 108.7188u {0.74995+-0.2835*vdd/1.8} 108.75u {0.74995+-0.3155*vdd/1.8}
++ 108.8281u {0.74995+-0.373*vdd/1.8} 108.9063u {0.74995+-0.397*vdd/1.8} 109.0625u {0.74995+-0.3915*vdd/1.8} 109.2188u {0.74995+-0.378*vdd/1.8} 109.375u {0.74995+-0.364*vdd/1.8}
++ 110.1563u {0.74995+-0.2995*vdd/1.8} 110.9375u {0.74995+-0.235*vdd/1.8} 112.5u {0.74995+-0.107*vdd/1.8} 115.625u 0.7228 123.4375u 0.7571
++ 125u 0.75569 125.02u 0.8 128.125u 0.8 133.5938u 0.74995 133.5953u {0.74995+0.5745*vdd/1.8}
++ 133.5969u {0.74995+0.431*vdd/1.8} 133.5984u {0.74995+0.255*vdd/1.8} 133.6016u {0.74995+-0.029*vdd/1.8} 133.6047u {0.74995+-0.126*vdd/1.8} 133.6094u {0.74995+-0.163*vdd/1.8}
++ 133.6172u {0.74995+-0.1795*vdd/1.8} 133.625u {0.74995+-0.186*vdd/1.8} 133.6406u {0.74995+-0.202*vdd/1.8} 133.6562u {0.74995+-0.217*vdd/1.8} 133.6875u {0.74995+-0.251*vdd/1.8}
++ 133.7188u {0.74995+-0.2835*vdd/1.8} 133.75u {0.74995+-0.3155*vdd/1.8} 133.8281u {0.74995+-0.373*vdd/1.8} 133.9063u {0.74995+-0.397*vdd/1.8} 134.0625u {0.74995+-0.3915*vdd/1.8}
++ 134.2188u {0.74995+-0.378*vdd/1.8} 134.375u {0.74995+-0.364*vdd/1.8} 135.1562u {0.74995+-0.2995*vdd/1.8} 135.9375u {0.74995+-0.235*vdd/1.8} 137.5u {0.74995+-0.107*vdd/1.8}
++ 140.625u 0.7228 148.4375u 0.7571 150u 0.75569 150.02u 0.8 153.125u 0.8
++ 158.5938u 0.74995 158.5953u {0.74995+0.5745*vdd/1.8} 158.5969u {0.74995+0.431*vdd/1.8} 158.5984u {0.74995+0.255*vdd/1.8} 158.6016u {0.74995+-0.029*vdd/1.8}
++ 158.6047u {0.74995+-0.126*vdd/1.8} 158.6094u {0.74995+-0.163*vdd/1.8} 158.6172u {0.74995+-0.1795*vdd/1.8} 158.625u {0.74995+-0.186*vdd/1.8} 158.6406u {0.74995+-0.202*vdd/1.8}
++ 158.6563u {0.74995+-0.217*vdd/1.8} 158.6875u {0.74995+-0.251*vdd/1.8} 158.7188u {0.74995+-0.2835*vdd/1.8} 158.75u {0.74995+-0.3155*vdd/1.8} 158.8281u {0.74995+-0.373*vdd/1.8}
++ 158.9062u {0.74995+-0.397*vdd/1.8} 159.0625u {0.74995+-0.3915*vdd/1.8} 159.2188u {0.74995+-0.378*vdd/1.8} 159.375u {0.74995+-0.364*vdd/1.8} 160.1562u {0.74995+-0.2995*vdd/1.8}
++ 160.9375u {0.74995+-0.235*vdd/1.8} 162.5u {0.74995+-0.107*vdd/1.8} 165.625u 0.7228 173.4375u 0.7571 175u 0.75569
++ 175.02u 0.8 203.1248u 0.8 203.125u 0.8 208.5938u 0.74995 208.5953u {0.74995+0.5745*vdd/1.8}
++ 208.5969u {0.74995+0.431*vdd/1.8} 208.5984u {0.74995+0.255*vdd/1.8} 208.6016u {0.74995+-0.029*vdd/1.8} 208.6047u {0.74995+-0.126*vdd/1.8} 208.6094u {0.74995+-0.163*vdd/1.8}
++ 208.6172u {0.74995+-0.1795*vdd/1.8} 208.625u {0.74995+-0.186*vdd/1.8} 208.6406u {0.74995+-0.202*vdd/1.8} 208.6562u {0.74995+-0.217*vdd/1.8} 208.6875u {0.74995+-0.251*vdd/1.8}
++ 208.7188u {0.74995+-0.2835*vdd/1.8} 208.75u {0.74995+-0.3155*vdd/1.8} 208.8281u {0.74995+-0.373*vdd/1.8} 208.9062u {0.74995+-0.397*vdd/1.8} 209.0625u {0.74995+-0.3915*vdd/1.8}
++ 209.2188u {0.74995+-0.378*vdd/1.8} 209.375u {0.74995+-0.364*vdd/1.8} 210.1562u {0.74995+-0.2995*vdd/1.8} 210.9375u {0.74995+-0.235*vdd/1.8} 212.5u {0.74995+-0.107*vdd/1.8}
++ 215.625u 0.7228 223.4375u 0.7571 225u 0.75569 225.02u 0.8 303.1248u 0.8
++ 303.125u 0.8 308.5938u 0.74995 308.5953u {0.74995+0.5745*vdd/1.8} 308.5969u {0.74995+0.431*vdd/1.8} 308.5984u {0.74995+0.255*vdd/1.8}
++ 308.6016u {0.74995+-0.029*vdd/1.8} 308.6047u {0.74995+-0.126*vdd/1.8} 308.6094u {0.74995+-0.163*vdd/1.8} 308.6172u {0.74995+-0.1795*vdd/1.8} 308.625u {0.74995+-0.186*vdd/1.8}
++ 308.6406u {0.74995+-0.202*vdd/1.8} 308.6562u {0.74995+-0.217*vdd/1.8} 308.6875u {0.74995+-0.251*vdd/1.8} 308.7188u {0.74995+-0.2835*vdd/1.8} 308.75u {0.74995+-0.3155*vdd/1.8}
++ 308.8281u {0.74995+-0.373*vdd/1.8} 308.9062u {0.74995+-0.397*vdd/1.8} 309.0625u {0.74995+-0.3915*vdd/1.8} 309.2188u {0.74995+-0.378*vdd/1.8} 309.375u {0.74995+-0.364*vdd/1.8}
++ 310.1562u {0.74995+-0.2995*vdd/1.8} 310.9375u {0.74995+-0.235*vdd/1.8} 312.5u {0.74995+-0.107*vdd/1.8} 315.625u 0.71995 323.4375u 0.7471
++ 325u 0.74426 325.02u 0.8 403.1248u 0.8 403.125u 0.8 408.5938u 0.74995
++ 408.5953u {0.74995+0.5745*vdd/1.8} 408.5969u {0.74995+0.431*vdd/1.8} 408.5984u {0.74995+0.255*vdd/1.8} 408.6016u {0.74995+-0.029*vdd/1.8} 408.6047u {0.74995+-0.126*vdd/1.8}
++ 408.6094u {0.74995+-0.163*vdd/1.8} 408.6172u {0.74995+-0.1795*vdd/1.8} 408.625u {0.74995+-0.186*vdd/1.8} 408.6406u {0.74995+-0.202*vdd/1.8} 408.6563u {0.74995+-0.217*vdd/1.8}
++ 408.6875u {0.74995+-0.251*vdd/1.8} 408.7188u {0.74995+-0.2835*vdd/1.8} 408.75u {0.74995+-0.3155*vdd/1.8} 408.8281u {0.74995+-0.373*vdd/1.8} 408.9062u {0.74995+-0.397*vdd/1.8}
++ 409.0625u {0.74995+-0.3915*vdd/1.8} 409.2187u {0.74995+-0.378*vdd/1.8} 409.375u {0.74995+-0.364*vdd/1.8} 410.1563u {0.74995+-0.2995*vdd/1.8} 410.9375u {0.74995+-0.235*vdd/1.8}
++ 412.5u {0.74995+-0.107*vdd/1.8} 415.625u 0.7228 423.4375u 0.7771 425u 0.77569 425.02u 0.8
++ 503.1248u 0.8 503.125u 0.8 523.4375u 0.41 525u 0.38 525.02u 0.8
++ 603.1248u 0.8 603.125u 0.8 623.4375u 0.41 625u 0.38 625.02u 0.8
++ 703.1248u 0.8 703.125u 0.8 708.5938u 0.74995 708.5953u {0.74995+0.5745*vdd/1.8} 708.5969u {0.74995+0.431*vdd/1.8}
++ 708.5984u {0.74995+0.255*vdd/1.8} 708.6016u {0.74995+-0.029*vdd/1.8} 708.6047u {0.74995+-0.126*vdd/1.8} 708.6094u {0.74995+-0.163*vdd/1.8} 708.6172u {0.74995+-0.1795*vdd/1.8}
++ 708.625u {0.74995+-0.186*vdd/1.8} 708.6406u {0.74995+-0.202*vdd/1.8} 708.6563u {0.74995+-0.217*vdd/1.8} 708.6875u {0.74995+-0.251*vdd/1.8} 708.7188u {0.74995+-0.2835*vdd/1.8}
++ 708.75u {0.74995+-0.3155*vdd/1.8} 708.8281u {0.74995+-0.373*vdd/1.8} 708.9062u {0.74995+-0.397*vdd/1.8} 709.0625u {0.74995+-0.3915*vdd/1.8} 709.2188u {0.74995+-0.378*vdd/1.8}
++ 709.375u {0.74995+-0.364*vdd/1.8} 710.1563u {0.74995+-0.2995*vdd/1.8} 710.9375u {0.74995+-0.235*vdd/1.8} 712.5u {0.74995+-0.107*vdd/1.8} 715.625u 0.7228
++ 723.4375u 0.7571 725u 0.75569 725.02u 0.8)
+VSRV SRV 0 PWL(
++ 0 {vdd} 24.21875u {vdd} 24.22875u 0 99.21875u 0 99.22875u {vdd} 174.2188u {vdd} 174.2287u 0
++ 199.2188u 0 199.2288u {vdd} 224.2188u {vdd} 224.2287u 0 299.2188u 0 299.2287u {vdd} 324.2188u {vdd} 324.2287u 0
++ 399.2188u 0 399.2287u {vdd} 424.2188u {vdd} 424.2287u 0 499.2188u 0 499.2287u {vdd} 524.2188u {vdd} 524.2287u 0
++ 599.2188u 0 599.2287u {vdd} 624.2188u {vdd} 624.2287u 0 699.2188u 0 699.2288u {vdd} 724.2188u {vdd} 724.2287u 0)
+VS1 SMP1 0 PWL(
++ 0 0 6.25u 0 6.26u {vdd} 7.8125u {vdd} 7.8225u 0
++ 106.25u 0 106.26u {vdd} 107.8125u {vdd} 107.8225u 0 131.25u 0 131.26u {vdd} 132.8125u {vdd} 132.8225u 0
++ 156.25u 0 156.26u {vdd} 157.8125u {vdd} 157.8225u 0 206.25u 0 206.26u {vdd} 207.8125u {vdd} 207.8225u 0
++ 306.25u 0 306.26u {vdd} 307.8125u {vdd} 307.8225u 0 406.25u 0 406.26u {vdd} 407.8125u {vdd} 407.8225u 0
++ 506.25u 0 506.26u {vdd} 507.8125u {vdd} 507.8225u 0 606.25u 0 606.26u {vdd} 607.8125u {vdd} 607.8225u 0
++ 706.25u 0 706.26u {vdd} 707.8125u {vdd} 707.8225u 0)
+VS2 SMP2 0 PWL(
++ 0 0 21.875u 0 21.885u {vdd} 23.4375u {vdd} 23.4475u 0
++ 121.875u 0 121.885u {vdd} 123.4375u {vdd} 123.4475u 0 146.875u 0 146.885u {vdd} 148.4375u {vdd} 148.4475u 0
++ 171.875u 0 171.885u {vdd} 173.4375u {vdd} 173.4475u 0 221.875u 0 221.885u {vdd} 223.4375u {vdd} 223.4475u 0
++ 321.875u 0 321.885u {vdd} 323.4375u {vdd} 323.4475u 0 421.875u 0 421.885u {vdd} 423.4375u {vdd} 423.4475u 0
++ 521.875u 0 521.885u {vdd} 523.4375u {vdd} 523.4475u 0 621.875u 0 621.885u {vdd} 623.4375u {vdd} 623.4475u 0
++ 721.875u 0 721.885u {vdd} 723.4375u {vdd} 723.4475u 0)
+VUPD UPD 0 PWL(
++ 0 0 25u 0 25.01u {vdd} 26.5625u {vdd} 26.5725u 0
++ 125u 0 125.01u {vdd} 126.5625u {vdd} 126.5725u 0 150u 0 150.01u {vdd} 151.5625u {vdd} 151.5725u 0
++ 175u 0 175.01u {vdd} 176.5625u {vdd} 176.5725u 0 225u 0 225.01u {vdd} 226.5625u {vdd} 226.5725u 0
++ 325u 0 325.01u {vdd} 326.5625u {vdd} 326.5725u 0 425u 0 425.01u {vdd} 426.5625u {vdd} 426.5725u 0
++ 525u 0 525.01u {vdd} 526.5625u {vdd} 526.5725u 0 625u 0 625.01u {vdd} 626.5625u {vdd} 626.5725u 0
++ 725u 0 725.01u {vdd} 726.5625u {vdd} 726.5725u 0)
+VUP UP 0 PWL(
++ 0 0 49.21875u 0 49.22875u {vdd} 71.09375u {vdd} 71.10375u 0
++ 249.2188u 0 249.2288u {vdd} 271.0938u {vdd} 271.1037u 0 349.2188u 0 349.2287u {vdd} 371.0938u {vdd} 371.1037u 0
++ 449.2188u 0 449.2287u {vdd} 471.0938u {vdd} 471.1037u 0 549.2188u 0 549.2287u {vdd} 571.0938u {vdd} 571.1037u 0
++ 649.2188u 0 649.2287u {vdd} 671.0938u {vdd} 671.1037u 0 749.2188u 0 749.2287u {vdd} 771.0938u {vdd} 771.1038u 0)
+VDN DN 0 PWL(
++ 0 0 38.28125u 0 38.29125u {vdd} 49.21875u {vdd} 49.22875u 0
++ 71.09375u 0 71.10375u {vdd} 92.96875u {vdd} 92.97875u 0 238.2813u 0 238.2913u {vdd} 249.2188u {vdd} 249.2288u 0
++ 271.0938u 0 271.1037u {vdd} 292.9688u {vdd} 292.9787u 0 338.2813u 0 338.2913u {vdd} 349.2188u {vdd} 349.2287u 0
++ 371.0938u 0 371.1037u {vdd} 392.9688u {vdd} 392.9788u 0 438.2813u 0 438.2913u {vdd} 449.2188u {vdd} 449.2287u 0
++ 471.0938u 0 471.1037u {vdd} 492.9688u {vdd} 492.9787u 0 538.2812u 0 538.2912u {vdd} 549.2188u {vdd} 549.2287u 0
++ 571.0938u 0 571.1037u {vdd} 592.9688u {vdd} 592.9788u 0 638.2813u 0 638.2913u {vdd} 649.2188u {vdd} 649.2287u 0
++ 671.0938u 0 671.1037u {vdd} 692.9688u {vdd} 692.9787u 0 738.2812u 0 738.2912u {vdd} 749.2188u {vdd} 749.2287u 0
++ 771.0938u 0 771.1038u {vdd} 792.9688u {vdd} 792.9787u 0)
 VRH RSTH 0 PWL(0 {vdd} {T} {vdd} {T+2n} 0)
-
 .control
 set num_threads=1
-save i(vip) i(vin) i(vddr) v(xrg.vh) v(VCM) v(VBN)
-tran 10n 426.562u 0 20n
+save i(vip) i(vin) i(vddr) v(xrg.vh) v(xrg.x) v(xrg.vr) v(VCM) v(VBN) v(OUTP) v(OUTN)
+tran 10n 726.5625u 0 20n
+let vxh = v(xrg.x) - v(xrg.vh)
 * a failed meas keeps its old value: start each from a flag and check it
-foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ipd ind ipu inu idd vh0a vh0b vh1a vh1b vh1d vh1c vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo
+foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ip5 in5 ip6 in6 ip7 in7 ipd ind ipu inu idd vh1d vh1c qa0 qb0 qa1 qb1 qa2 qb2 qa3 qb3 qa4 qb4 qa5 qb5 qa6 qb6 vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo vopk
   let $m = 1e30
 end
 * servo current in each frame's window, clocks 6 to 15
 meas tran ip0 avg i(vip) from=9.375u to=23.4375u
 meas tran in0 avg i(vin) from=9.375u to=23.4375u
-meas tran ip1 avg i(vip) from=109.375u to=123.438u
-meas tran in1 avg i(vin) from=109.375u to=123.438u
-meas tran ip2 avg i(vip) from=209.375u to=223.438u
-meas tran in2 avg i(vin) from=209.375u to=223.438u
-meas tran ip3 avg i(vip) from=309.375u to=323.438u
-meas tran in3 avg i(vin) from=309.375u to=323.438u
-meas tran ip4 avg i(vip) from=409.375u to=423.438u
-meas tran in4 avg i(vin) from=409.375u to=423.438u
-* frame 0 ramp: DN in [46,59], UP in [32,45]
-meas tran ipd avg i(vip) from=71.875u to=92.1875u
-meas tran ind avg i(vin) from=71.875u to=92.1875u
-meas tran ipu avg i(vip) from=50u to=70.3125u
-meas tran inu avg i(vin) from=50u to=70.3125u
-* supply of rampgen over frame 1
-meas tran idd avg i(vddr) from=100u to=200u
-* vh before and after the zero update (frame 0) and the +20 mV update (frame 1)
-meas tran vh0a avg v(xrg.vh) from=24.375u to=24.8438u
-meas tran vh0b avg v(xrg.vh) from=35.1563u to=37.5u
-meas tran vh1a avg v(xrg.vh) from=124.375u to=124.844u
-meas tran vh1b avg v(xrg.vh) from=135.156u to=137.5u
-* vh drift in frame 1, clocks 30 to 61
-meas tran vh1d avg v(xrg.vh) from=146.875u to=148.438u
-meas tran vh1c avg v(xrg.vh) from=195.312u to=196.875u
+meas tran ip1 avg i(vip) from=109.375u to=123.4375u
+meas tran in1 avg i(vin) from=109.375u to=123.4375u
+meas tran ip2 avg i(vip) from=209.375u to=223.4375u
+meas tran in2 avg i(vin) from=209.375u to=223.4375u
+meas tran ip3 avg i(vip) from=309.375u to=323.4375u
+meas tran in3 avg i(vin) from=309.375u to=323.4375u
+meas tran ip4 avg i(vip) from=409.375u to=423.4375u
+meas tran in4 avg i(vin) from=409.375u to=423.4375u
+meas tran ip5 avg i(vip) from=509.375u to=523.4375u
+meas tran in5 avg i(vin) from=509.375u to=523.4375u
+meas tran ip6 avg i(vip) from=609.375u to=623.4375u
+meas tran in6 avg i(vin) from=609.375u to=623.4375u
+meas tran ip7 avg i(vip) from=709.375u to=723.4375u
+meas tran in7 avg i(vin) from=709.375u to=723.4375u
+* frame 2 ramp: DN in [46,59], UP in [32,45]
+meas tran ipd avg i(vip) from=271.875u to=292.1875u
+meas tran ind avg i(vin) from=271.875u to=292.1875u
+meas tran ipu avg i(vip) from=250u to=270.3125u
+meas tran inu avg i(vin) from=250u to=270.3125u
+* supply of rampgen over frame 2
+meas tran idd avg i(vddr) from=200u to=300u
+* vh drift in frame 2, clocks 30 to 61
+meas tran vh1d avg v(xrg.vh) from=246.875u to=248.4375u
+meas tran vh1c avg v(xrg.vh) from=295.3125u to=296.875u
+* x - vh before and after each zero update
+meas tran qa0 avg vxh from=18.75u to=21.09375u
+meas tran qb0 avg vxh from=35.15625u to=37.5u
+meas tran qa1 avg vxh from=118.75u to=121.0938u
+meas tran qb1 avg vxh from=143.75u to=146.0938u
+meas tran qa2 avg vxh from=143.75u to=146.0938u
+meas tran qb2 avg vxh from=168.75u to=171.0938u
+meas tran qa3 avg vxh from=168.75u to=171.0938u
+meas tran qb3 avg vxh from=185.1563u to=187.5u
+meas tran qa4 avg vxh from=218.75u to=221.0938u
+meas tran qb4 avg vxh from=235.1562u to=237.5u
+meas tran qa5 avg vxh from=418.75u to=421.0938u
+meas tran qb5 avg vxh from=435.1562u to=437.5u
+meas tran qa6 avg vxh from=318.75u to=321.0938u
+meas tran qb6 avg vxh from=335.1562u to=337.5u
 * VCM and VBN disturbance over the run
 meas tran vcm0 avg v(VCM) from=0.78125u to=1.40625u
-meas tran vcmhi max v(VCM) from=3.125u to=425u
-meas tran vcmlo min v(VCM) from=3.125u to=425u
+meas tran vcmhi max v(VCM) from=3.125u to=725u
+meas tran vcmlo min v(VCM) from=3.125u to=725u
 meas tran vbn0 avg v(VBN) from=0.78125u to=1.40625u
-meas tran vbnhi max v(VBN) from=3.125u to=425u
-meas tran vbnlo min v(VBN) from=3.125u to=425u
+meas tran vbnhi max v(VBN) from=3.125u to=725u
+meas tran vbnlo min v(VBN) from=3.125u to=725u
+* OUTP peak at the first plate edge
+meas tran vopk max v(OUTP) from=7.8125u to=9.375u
 let tfin = vecmax(time)
-if tfin < 0.00042652
+if tfin < 0.00072649
   echo "ERROR: transient stopped at $&tfin"
   quit 1
 end
 let bad = 0
-foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ipd ind ipu inu idd vh0a vh0b vh1a vh1b vh1d vh1c vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo
+foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ip5 in5 ip6 in6 ip7 in7 ipd ind ipu inu idd vh1d vh1c qa0 qb0 qa1 qb1 qa2 qb2 qa3 qb3 qa4 qb4 qa5 qb5 qa6 qb6 vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo vopk
   if $m > 1e29
     echo "ERROR: $m not found"
     let bad = bad + 1
@@ -98,31 +234,76 @@ if bad > 0
   echo "ERROR: $&bad measurements not found"
   quit 1
 end
-* currents in nA: source side into INP, sink side out of INN, averaged
+* currents in nA: source side into INP, sink side out of INN, averaged over clocks 6 to 15
 let is0 = (in0 - ip0) / 2 * 1e9
-let is1 = (in1 - ip1) / 2 * 1e9
-let is2 = (in2 - ip2) / 2 * 1e9
-let is4 = (in4 - ip4) / 2 * 1e9
+let isr = (in2 - ip2) / 2 * 1e9
+let isz = (in3 - ip3) / 2 * 1e9
+let isg = (in4 - ip4) / 2 * 1e9
+let isf = (in7 - ip7) / 2 * 1e9
 let iru = (inu - ipu) / 2 * 1e9
 let ird = (ipd - ind) / 2 * 1e9
-let ratio = is1 / (iru + ird)
+let ratio = isz / (iru + ird)
 let ratioerr = (ratio - 1) * 100
-let icms = -(ip1 + in1) * 1e9
+let icms = -(ip3 + in3) * 1e9
 let icmr = -(ipu + inu) * 1e9
-* update: dVH per volt of Vod(15) - Vod(5), zero-input step removed
-let dvh0 = (vh0b - vh0a) * 1e3
-let dvh1 = (vh1b - vh1a) * 1e3
-let dvhv = (dvh1 - dvh0) / 20
-* g: fraction of an I_S error removed per update, 2.604 mV of Vod per nA of I_S
-let g = -((is2 - is1) - (is1 - is0)) * 2.604 / 20
-let voff = -dvh0 / dvhv
+* update charge: the hold capacitor's own value at this corner times the change of x - vh, in fC
+let ch = @c.xrg.xch.c1[capacitance]
+let chpf = ch * 1e12
+let qworst = 0
+let qsigned = 0
+let q0 = (qb0 - qa0) * ch * 1e15
+let q1 = (qb1 - qa1) * ch * 1e15
+let q2 = (qb2 - qa2) * ch * 1e15
+let q3 = (qb3 - qa3) * ch * 1e15
+let q4 = (qb4 - qa4) * ch * 1e15
+let q5 = (qb5 - qa5) * ch * 1e15
+let q6 = (qb6 - qa6) * ch * 1e15
+let qabs = abs(q0)
+if qabs > qworst
+  let qworst = qabs
+  let qsigned = q0
+end
+let qabs = abs(q1)
+if qabs > qworst
+  let qworst = qabs
+  let qsigned = q1
+end
+let qabs = abs(q2)
+if qabs > qworst
+  let qworst = qabs
+  let qsigned = q2
+end
+let qabs = abs(q3)
+if qabs > qworst
+  let qworst = qabs
+  let qsigned = q3
+end
+let qabs = abs(q4)
+if qabs > qworst
+  let qworst = qabs
+  let qsigned = q4
+end
+let qabs = abs(q5)
+if qabs > qworst
+  let qworst = qabs
+  let qsigned = q5
+end
+* update gain: vh per volt of Vod(15) - Vod(5), the +20 mV update less the zero one before it
+let dvhv = -(q6 - q4) * 1e-15 / ch / 0.02
+* g: fraction of an I_S error removed per update, 2.604 mV of Vod per nA of I_S, with the step
+* of the zero update before it taken off
+let g = -((isg - isz) - (isz - isr)) * 2.604 / 20
+* zero update as Vod(15) - Vod(5) and as servo current
+let voff = q4 * 1e-15 / ch / dvhv * 1e3
 let ioff = voff / 2.604
 let drift = (vh1c - vh1d) * 1e6 / (31 * 1.5625)
 let idd = -idd * 1e9
 let dvcm = 1e3 * vecmax(abs(vcmhi - vcm0) + abs(vcmlo - vcm0))
 let dvbn = 1e3 * vecmax(abs(vbnhi - vbn0) + abs(vbnlo - vbn0))
+* worst update charge as a servo current error: over the charge of one nA (2.604 mV of Vod)
+let qpct = qsigned / (ch * 1e15 * abs(dvhv) * 2.604e-3 * isz) * 100
 echo "i_preset_na = $&is0"
-echo "i_servo_na = $&is1"
+echo "i_servo_na = $&isz"
 echo "i_ramp_up_na = $&iru"
 echo "i_ramp_dn_na = $&ird"
 echo "servo_ramp_ratio = $&ratio"
@@ -133,8 +314,18 @@ echo "dvh_per_vod = $&dvhv"
 echo "update_gain = $&g"
 echo "update_offset_vod_mv = $&voff"
 echo "update_offset_is_na = $&ioff"
+echo "c_hold_pf = $&chpf"
+echo "update_charge_w0_fc = $&q0"
+echo "update_charge_w1_fc = $&q1"
+echo "update_charge_w2_fc = $&q2"
+echo "update_charge_w3_fc = $&q3"
+echo "update_charge_w4_fc = $&q4"
+echo "update_charge_w5_fc = $&q5"
+echo "update_charge_fc = $&qsigned"
+echo "update_charge_is_pct = $&qpct"
+echo "outp_peak_v = $&vopk"
 echo "vh_drift_v_per_s = $&drift"
-echo "i_floor_na = $&is4"
+echo "i_floor_na = $&isf"
 echo "i_supply_na = $&idd"
 echo "vcm_move_mv = $&dvcm"
 echo "vbn_move_mv = $&dvbn"
