@@ -63,21 +63,58 @@ hold node stayed at 0 V through reset. The pair is now PMOS (pfet_01v8_lvt) with
 leaves 0.8 V for the tail; the block bench then gave an update of -0.056 V of hold node per volt of
 Vod(15) - Vod(5) and a loop gain of 1.16 a window at tt.
 
-## Servo samples float away in the whole circuit (open)
-In the whole circuit at tt the servo update moves the hold node the wrong way: a Vod(15) - Vod(5) of
-+1.5 V raised it by 40 mV, where the block bench, with ideal sources for OUTP and OUTN, moved it down. Each
-sample is a series pair of capacitors whose plates float between the sample and the update. In the whole
-circuit the floating pair's common level jumped about 1 V at the plate edge (the A pair's lower plate went
-from 0.41 V to 1.41 V at clock 70 of the run), and the charge that the pair delivers at the update follows
-that level. The ramp current therefore settles 20% low and the conversion gain 25% high. The fix is to give
-every sample plate a defined potential between sample and update (sample each output against a held
-reference plate, or move the update to directly after the second sample); it is not made yet, and the
-function, self-test, linearity, parasitic and start-up rows stay pending on it. The last CI run shows it as
-frames with no pulse at every corner. The fix planned is a differential sample: one capacitor samples
-(OUTN, OUTP) at 5, another (OUTP, OUTN) at 15, and the update puts both on the hold integrator's input x
-with their other plates on vr. Each capacitor then carries only its sampled difference, whatever its plates'
-common level does while it floats. With the 2.85 pF hold capacitor, about 0.16 pF a sample keeps the loop
-gain of 1.16 a window.
+## Servo samples floated away at the plate edge
+In the whole circuit at tt the servo update moved the hold node the wrong way: a Vod(15) - Vod(5) of
++1.5 V raised it by 40 mV, where the block bench, with ideal sources for OUTP and OUTN, moved it down, and
+the ramp current came out 20% low. Each sample was a series pair whose top plate was let go at the end of
+its sample, so pair A, sampled at 5, floated across the plate edge with about 3 fF of junction and overlap
+to the rest of the circuit. At the plate edge the anti-phase plate puts its charge on INN with no sensor
+charge against it (both sense nodes are on INP), INN jumps by 1.1 V, and OUTP, which follows INN through
+C_F, overshoots to 2.06 V, 0.26 V above VDD, for 50 ns. The lvt PMOS of pair A's sample switch, its gate
+at VDD, conducts there (0.29 uA at the peak, 3.5 fC in 30 ns with the same OUTP in the block bench) and
+lifts the floating pair by 1.2 V (ap from 0.68 to 1.89 V, ar from 0.41 to 1.61 V). Above VDD the pair's
+PMOS join switch leaks from ap to an and the sample switch leaks back, so the pair no longer holds its
+sample: 1.5 fC per update in the block bench, against about 1 fC for 1% of I_S.
+
+The top plates of the two x-side capacitors are now one node t, held on vr from the sample to the update
+and changed over to x at UPD by an equal switch, without overlap, so no sample plate floats as a pair:
+each bottom plate is held by its 0.42 pF to a driven node. The other capacitor of each pair stays on vr,
+so the common-mode part of each sample's kick cancels on vr. The sample switches are transmission gates
+with an lvt NMOS and a regular PMOS T whose middle node sits on VCM when off, so the overshoot reaches no
+held plate; a lone regular PMOS at L = 0.15 would still leak 33 nA at 0.2 V over VDD at fast_hot, and a
+minimum lvt NMOS alone is 0.9 MOhm at 0.9 V at slow_cold. The joins are two-finger lvt NMOS (a regular one
+did not finish the join at 0.85 V at slow_cold) with a one-finger dummy on each plate, and they close a
+few ns after t reaches x. The servo OTA's input pair is now L = 8: its load diode sits 30 to 45 mV from
+vh, and that drain difference held x 0.4 mV off vr at slow_cold, which each update turns into C times
+0.4 mV. The flying-capacitor sample planned earlier was not built: its top plates carry their junction
+charge from the output level (0.8 V) to x (0.56 V), about 0.2 fC a plate at every update, and the two
+plates' errors add, while the held pair cancels them inside each pair and between the pairs.
+
+The block bench now drives OUTP and OUTN with the whole circuit's plate-edge overshoot and measures the
+charge that a Vod(15) = Vod(5) update puts on the hold capacitor: at most 0.09 fC at tt, 0.22 at slow_cold
+and 0.16 at fast_hot, the last in a window whose output common mode at 15 sits 20 mV above the earlier
+windows'. The update gain is -0.057 V of vh per volt of Vod(15) - Vod(5) at tt (-0.054 and -0.064), and
+the loop gain 0.69 a window (0.76 and 0.63). The 1.16 read before took the hold node's drift after the
+preset as part of the update; the bench now refers the +20 mV update to the zero update before it. With
+2 ns control edges the bench's transient stopped at ss, 0 C ("timestep too small"), so its controls have
+10 ns edges.
+
+In the whole circuit at tt the held plates now ride through the plate edge, moving only with vr (8 mV).
+The calibration frame still runs while the biases settle (VCM 0.3 V at its first sample), so its three
+updates are garbage and frame 1 starts with I_S 28% low; from there each frame removes half or more of
+the error: 165, 190, 210, 221, 225 and 227 nA in frames 1 to 6 against Vex (C1 + C2)/(20 T) = 230.4 nA,
+with Vod(15) - Vod(5) down to -1 mV in frame 6. The servo then settles about 1.5% low (227 nA where
+the sampled difference is zero), and the update accounts for only 0.1% of it; the rest lies in the
+charge the amplifier collects between the samples and is not traced yet.
+
+## PW flop misses comparator edges (open)
+With the sequencer at transistor level, ngspice crosses a comparator edge in one step of 40 to 60 ns
+(CMP goes from 0 to 1.77 V in one step and then rings between 1.78 and 1.82 V from step to step). The PW
+flop, clocked by CMP, then captures the wrong value: in the offset bench at tt with the servo above, a CMP
+rise at clock 51.6 of the calibration frame set PW with its D input low, and the CMP rise at clock 40.1 of
+frame 1 left PW low with D high, so the bench's post script found no pulse in frame 1. A 650 us run of the
+same deck gave one sound pulse, in frame 3 (14.06 clocks), a wrong one in frame 2 and none in 1, 4, 5 and
+6; a run with a 10 fF shunt on every node missed frame 1 as well. The staggered PULSE edges cure only the CLK domain.
 
 ## Biases settle slowly after power-up
 With 100 nA of bias and 1.8 pF of decoupling on VBN, VBP and VCM, VCM reached 0.8 V only about 50 us after
