@@ -6,7 +6,6 @@
 
 * The input steps at clock 62 of the frame before, while the sense nodes float. Frame 3 converts
 * -FS, so the run ends at clock 50, after its PW fall at 47.
-.param tframe={64*tclk} tf0=24.375u
 .param tstep={tf0+62*tclk}
 .csparam tstop={tf0+3*tframe+50*tclk}
 
@@ -14,7 +13,7 @@ XH VDD IBIAS supply
 XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
-VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
+VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
 RCODE1 CODE1 0 10k

@@ -4,13 +4,12 @@
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
-.param tframe={64*tclk} tf0=24.375u
 
 XH VDD IBIAS supply
 XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
-VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
+VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
 RCODE1 CODE1 0 10k

@@ -8,7 +8,6 @@
 * Each view has its own supply, clock and sensor. Frame 1 converts -FS and carries the power figure,
 * because no supply current depends on r; frame 2 converts +FS, and the run ends at clock 60.5, after
 * its PW fall.
-.param tframe={64*tclk} tf0=24.375u
 .param tstep={tf0+62*tclk}
 .csparam tstop={tf0+2*tframe+60.5*tclk}
 * The largest time step stays at or below the co-simulated outputs' 100 ns delay.
@@ -17,7 +16,7 @@
 
 VRATIO RATIO 0 PWL(0 -0.25 {tstep+tframe} -0.25 {tstep+tframe+10n} 0.25)
 VCPAR CPAR 0 5
-VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
+VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 
 * SEQUENCER AT GATE LEVEL
 XHG VDDG IBIASG supply

@@ -6,14 +6,13 @@
 * TEST and CODE change at clock 62 and are sampled at the next frame start. Frame 0 calibrates with
 * TEST low and nothing attached, frame 1 calibrates after the TEST edge, and frames 2 to 5 give
 * codes 11, 10, 01 and 00. Code 00 is -FS, so the run ends at clock 50, after its PW fall at 47.
-.param tframe={64*tclk} tf0=24.375u
 .param tstep={tf0+62*tclk}
 .csparam tstop={tf0+5*tframe+50*tclk}
 
 XH VDD IBIAS supply
 XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
-VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd})
+VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 VTEST tst 0 PWL(0 0 {tstep} 0 {tstep+10n} {vdd})
 RTEST tst TEST 10k

@@ -7,7 +7,6 @@
 * The second reset falls at clock 38 of frame 3 (phase B) and lasts three clocks. Its release is
 * synchronised, so frame 0 of the second segment starts at clock 44, and the run ends at the PW
 * fall of its frame 3 (clock 57 at +FS, and 60 at the latest, where PW is clipped).
-.param tframe={64*tclk} tf0=24.375u
 .param treset={tf0+3*tframe+38*tclk+0.3*tclk}
 .csparam tstop={tf0+3*tframe+44*tclk+3*tframe+60.5*tclk}
 
@@ -15,7 +14,7 @@ XH VDD IBIAS supply
 XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 XS PLATE SNS1 SNS2 RATIO CPAR sensor
-VRSTN rst 0 PWL(0 0 20u 0 20.01u {vdd} {treset} {vdd} {treset+10n} 0 {treset+3*tclk} 0 {treset+3*tclk+10n} {vdd})
+VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd} {treset} {vdd} {treset+10n} 0 {treset+3*tclk} 0 {treset+3*tclk+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
 RCODE1 CODE1 0 10k

@@ -30,7 +30,7 @@ hysteresis cancel.
 | comparator | cells/comparator.spice | two-stage comparator with hysteresis, auto-zeroed AC-coupled inputs |
 | testbank | cells/testbank.spice | 2 x 15 cap_mim_m3_1 units of 166.7 fF, codes 00 to 11 |
 | biasgen | cells/biasgen.spice | bias mirrors from the 100 nA IBIAS, cascode gates, V_CM |
-| sequencer | rtl/sequencer.sv | frame counter, calibration frames, PW flop; simulated as its sky130_fd_sc_hd netlist |
+| sequencer | rtl/sequencer.sv | frame counter, calibration frames, PW flops; synthesized to sky130_fd_sc_hd |
 | top | top/ingcap.spice | the converter with estimated wire loads |
 
 ## Ports
@@ -70,8 +70,8 @@ The whole CI run took 6350 s on 8 cores, against an aim of 30 minutes.
 
 ## Set-up
 
-The project needs the sign-off command `signoff` on the PATH, ngspice, Yosys, Python 3 with numpy and pytest,
-and the SKY130 kit under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` means
+The project needs the sign-off command `signoff` on the PATH, ngspice with its d_cosim model, Icarus Verilog,
+Yosys, Python 3 with numpy and pytest, and the SKY130 kit under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` means
 signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
     make demo     # one calibration frame and one conversion of r = 0 at 5 pF, tt: prints the pulse width and ratio
