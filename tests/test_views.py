@@ -33,3 +33,13 @@ def test_missing_folder_fails(capsys):
 def test_cli_prints_the_difference(capsys):
     assert views.main([str(CASES), "--vdd", "1.8", "--frame", "1=-0.25", "--frame", "2=0.25"]) == 0
     assert "view_difference_pct_fs = 0.2000" in capsys.readouterr().out
+
+
+def test_frame_without_a_pulse_gives_no_difference(capsys):
+    records, difference = views.compare(CASES / "nopulse", 1.8, EXPECT)
+    assert difference is None
+    assert records["gates"][0, 1]["count"] == 0
+    assert views.main([str(CASES / "nopulse"), "--vdd", "1.8", "--frame", "1=-0.25", "--frame", "2=0.25"]) == 0
+    out = capsys.readouterr().out
+    assert "view_difference_pct_fs" not in out
+    assert "gates_frame1_pulses = 0" in out

@@ -22,7 +22,8 @@ def value_at(points, time):
 
 def write(name, widths, cosim):
     """Frame 1 at -FS and frame 2 at +FS, each pulse centred on clock 45."""
-    edges = [(k * FRAME + (45 - width / 2) * T, k * FRAME + (45 + width / 2) * T) for k, width in ((1, widths[0]), (2, widths[1]))]
+    edges = [(k * FRAME + (45 - width / 2) * T, k * FRAME + (45 + width / 2) * T)
+             for k, width in ((1, widths[0]), (2, widths[1])) if width is not None]
     vectors = [signal(edges), signal([(k * FRAME, k * FRAME + T) for k in range(3)])]
     if cosim:
         vectors += [[(0.0, 0.0), (10e-6, 1.8), (END, 1.8)], [(0.0, 1.8), (5e-6, 1.8), (5e-6 + EDGE, 0.0), (END, 0.0)]]
@@ -35,3 +36,9 @@ def write(name, widths, cosim):
 # gates exact; cosim +0.2% FS at -FS (4.02 clocks) and -0.1% FS at +FS (23.99 clocks)
 write("power_gates.txt", (4.0, 24.0), cosim=False)
 write("power_cosim.txt", (4.02, 23.99), cosim=True)
+# frame 1 of the gate-level view has no pulse
+write("nopulse/power_gates.txt", (None, 24.0), cosim=False)
+write("nopulse/power_cosim.txt", (4.02, 23.99), cosim=True)
+# the co-simulated file without VDD and the unknown flag
+write("nounknown/power_gates.txt", (4.0, 24.0), cosim=False)
+write("nounknown/power_cosim.txt", (4.0, 24.0), cosim=False)

@@ -47,26 +47,47 @@ hysteresis cancel.
 | PW | out | conversion pulse |
 | SYNC | out | high for the first clock of each frame |
 
+## Simulation views
+
+Every whole-circuit bench but power co-simulates the sequencer: its synthesized netlist runs in Icarus on
+the kit's functional models through ngspice's d_cosim (benches/include/sequencer_cosim.spice). Each input
+enters through a kit buffer and each output leaves through one, both at transistor level, so no bridge
+touches an analog node, and d_cosim delays every output by 100 ns, which moves all controls and both PW
+edges together. The bench clock reaches the logic through a kit buffer on VDD from time zero, and a run
+fails when any sequencer output is unknown once VDD passes 90%. The power bench holds every cell at
+transistor level and a second, co-simulated copy of the converter on its own supply; both convert -FS and
++FS, and the row view_agreement holds their readings within 0.2% FS. Every gate-level run fails when SYNC
+edges are not 64 clocks apart. RSTN is held low for 70 us from the start of the supply ramp, the power-on
+time the biases need.
+
 ## Results
 
-Figures come from `signoff` runs of the schematic (no block is drawn yet) unless a row says otherwise. The
-full table, with every row and corner, is what the last CI run printed; signoff/pending lists each row not
-yet met with its figure.
+Figures come from the schematic (no block is drawn yet); signoff/pending lists each row not yet met with
+its figure. The runs are `signoff sim signoff/ingcap.toml BENCH --corner C` on commit fcae703 of
+2026-12-22, the commit before this table.
 
-| row | limit | figure | met | run, corner, view |
+| row | limit | figure | met | bench, corner |
 |---|---|---|---|---|
-| function_typical | five inputs within the row at tt | no value: frames without one pulse | no | last CI run (signoff run signoff/ingcap.toml), convert, tt, schematic |
-| single_pulse | 0 frames without one pulse | 2 to 5 frames | no | same run, convert, three corners, schematic |
-| nonlinearity, parasitic_shift, selftest_code0..3, startup | see the limits | no value at one or two corners | no | same run, schematic |
-| offset | see the limits | 4 of 20 mismatch samples without a pulse | no | same run, offset, tt with mismatch, schematic |
-| noise | at most 2 fF rms | 3.89 to 5.69 fF rms, worst at slow_cold (.noise estimate) | no | same run, noise, three corners, schematic |
-| power | at most 15 uW | 9.68 uW | yes | same run, power, tt, schematic |
-| power_stretch | at most 8 uW | 9.68 uW | no (stretch) | same run, power, tt, schematic |
-| stability_diff, stability_cm | see the limits | 86.96 and 85.15 degrees | yes | signoff sim stability, tt, schematic |
-| zero error of the demo frame | (none) | -1.87% FS, PW 13.81 clocks | (none) | make demo, offset bench without mismatch, tt, schematic |
+| function_typical | at most 5% FS at tt | 8.70% FS (frame 1 after calibration reads -0.1468 at r = -1/8) | no | convert, tt |
+| function | at most 5% FS | 8.70% FS at tt, 0.45% at slow_cold | no | convert, tt and slow_cold |
+| single_pulse | 0 frames | 0 at tt and slow_cold, including r = 0.32 | yes | convert, tt and slow_cold |
+| selftest_code0..3 | at most 5% FS | 1.56, 0.56, 1.13, 4.54 at tt; 0.36, 0.14, 0.77, 1.46 at slow_cold; 4.53, 1.62, 1.81, 7.56 at fast_hot | code 3 no | selftest, three corners |
+| nonlinearity | at most 0.5% FS | 16.6% FS at tt | no | linearity, tt |
+| parasitic_shift | at most 0.5% FS | 72% FS at tt | no | parasitic, tt |
+| offset | 3 sigma at most 3% FS | 7.4% FS (sigma 2.48), 20 samples | no | offset, tt with mismatch |
+| startup | at most 3 frames | 4 frames | no | startup, tt |
+| power | at most 15 uW | 9.52 uW | yes | power, tt, gate-level sequencer |
+| view_agreement | at most 0.2% FS | no value: no pulse at -FS in either view; 0.36% FS at +FS | no | power, tt |
+| servo equilibrium (no row) | within 1% | -1.4% at tt, -0.8% at slow_cold, -3.1% at fast_hot (last frame of the run) | no | convert, three corners |
+| zero error of the demo frame (no row) | none | -1.51% FS, PW 13.849 clocks | none | offset without mismatch, tt |
 
-One whole-circuit frame takes about 4.5 CPU minutes at tt (about 190 s of it the sequencer's standard cells).
-The whole CI run took 6350 s on 8 cores, against an aim of 30 minutes.
+The noise and stability figures were not rerun: the charge amplifier did not change. The last measured
+were noise 3.89 to 5.69 fF rms (at most 2, not met) and phase margins of 86.96 and 85.15 degrees.
+
+The view comparison outside CI, `make -j2 views`, reran the power bench at slow_cold and at tt with half
+the largest time step; doc/views.md records it.
+
+A co-simulated frame takes about 24 CPU-s at tt and a gate-level one about 6 CPU minutes. CI_TIME
 
 ## Set-up
 
@@ -81,6 +102,9 @@ signed off; SIGNOFF OPEN means every failing item is on the pending list.
 scripts/plot_conversion.py, which needs matplotlib.
 
 ![integrator output and PW](doc/conversion.png)
+
+The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, commit fcae703); the run
+stops after the PW fall.
 
 ## Layout of the repository
 

@@ -100,7 +100,8 @@ preset as part of the update; the bench now refers the +20 mV update to the zero
 10 ns edges.
 
 In the whole circuit at tt the held plates now ride through the plate edge, moving only with vr (8 mV).
-The calibration frame still runs while the biases settle (VCM 0.3 V at its first sample), so its three
+With RSTN still released 10 us after the supply, the calibration frame ran while the biases settled (VCM
+0.3 V at its first sample; the next two notes take this up), so its three
 updates are garbage and frame 1 starts with I_S 28% low; from there each frame removes half or more of
 the error: 165, 190, 210, 221, 225 and 227 nA in frames 1 to 6 against Vex (C1 + C2)/(20 T) = 230.4 nA,
 with Vod(15) - Vod(5) down to -1 mV in frame 6. The servo then settles about 1.5% low (227 nA where
@@ -114,14 +115,16 @@ flop, clocked by CMP, then captures the wrong value: in the offset bench at tt w
 rise at clock 51.6 of the calibration frame set PW with its D input low, and the CMP rise at clock 40.1 of
 frame 1 left PW low with D high, so the bench's post script found no pulse in frame 1. A 650 us run of the
 same deck gave one sound pulse, in frame 3 (14.06 clocks), a wrong one in frame 2 and none in 1, 4, 5 and
-6; a run with a 10 fF shunt on every node missed frame 1 as well. The staggered PULSE edges cure only the CLK domain.
+6; a run with a 10 fF shunt on every node missed frame 1 as well. The staggered PULSE edges cure only the
+CLK domain. These runs had the sequencer at transistor level in the offset bench; only the power bench now
+does, and its gate-level view is compared with the co-simulated one at -FS and +FS.
 
-## Biases settle slowly after power-up
-With 100 nA of bias and 1.8 pF of decoupling on VBN, VBP and VCM, VCM reached 0.8 V only about 50 us after
-the supply. The benches release RSTN 10 us after the supply ramp, so the calibration frame starts with the
-amplifier's common mode and the servo reference still moving. Either the reset must be held longer (a
-power-on time for the datasheet) or the bias needs a start-up boost; neither is done yet.
-
+## Calibration frame ran on settling biases
+With RSTN released 10 us after the supply ramp, the calibration frame started with VCM at 0.04 V, so its
+servo updates were garbage and frame 1 began with I_S 22 to 28% low. In the convert bench VCM settles about
+50 us after the start of the ramp at tt and 65 us at slow_cold (VBN and VBP first, then VCM from its 100 nA
+source into 1.8 pF). Every whole-circuit bench now holds RSTN low for 70 us, which the datasheet will state
+as the power-on time; a bias start-up path would shorten it.
 ## Co-simulated outputs stepped back behind Icarus
 With the sequencer co-simulated through d_cosim at its default output delay of 1 ns, the offset bench at tt
 printed four 'time reversal' errors of the Icarus shim at 208.58 us, where CMP falls in phase C. An output
@@ -137,3 +140,26 @@ takes the integrator only 10 to 20 mV below zero in phase A, so the comparator m
 has no rise in B to set PW. PW now sets on the first rise of CMP and UP, which is the first CMP rise in B or
 the start of B when CMP is already high, and the over-range frame then gave one pulse of 28.5 clocks,
 clipped at the start of B.
+
+## Servo slow to settle after the calibration frame (open)
+With the held-top-plate sample and the 70 us power-on time, the convert bench at tt (first run after both)
+read frame 1 (r = -1/8) at -0.1468, 8.7% FS off, because I_S was 13% low after the calibration frame. The
+converting frames then removed about half of the error each (-11.4, -5.8, -2.9, -1.8 and -1.4% in frames 2
+to 6) and settled about 1.3% low. At slow_cold the first converting update corrected the -25% left by the
+calibration frame to -0.8% at once, and the frames read within 0.45% FS. The calibration windows themselves
+are erratic: at tt they gave +27, +1.3 and -18% in turn, a jump of 20% from a window whose sampled
+difference was near zero. Three further attempts were made and reverted:
+- Sample capacitors from 0.42 to 0.67 pF, for a loop gain near 1: frame 1 at tt still -11%, while slow_cold
+  overshot from -24 to +26%.
+- Two calibration frames after reset: worse at every corner (tt -7 then -9%, slow_cold -25% after six
+  windows), so the calibration windows settle to another point than a converting frame's window.
+- The mirror stopped around each calibration update, as in a converting frame: frame 1 at tt -4%, but its own
+  update took it to -8.8%, and slow_cold read -26%.
+
+What the runs show, for the next attempt. The held gate does not hold between updates: vh follows vr,
+which moves 10 to 17 mV within a window because it is fed from VBP, and VBP dips 33 mV at the reset release
+and at plate edges; 10 mV on vh is about 10% of the mirror current. The summing nodes' common mode sits
+0.2 V below VCM at the start of the calibration frame and reaches VCM only by its third window, because the
+common-mode refresh capacitors are not refreshed through the long power-on reset. VCM itself dips 80 mV at
+each reset release. A vr that no bias kick reaches (or a hold referred to VSS), a common-mode refresh during
+reset and a stiffer VCM come next. function_typical, function and the servo equilibrium error stay pending.

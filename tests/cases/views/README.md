@@ -5,3 +5,4 @@ Written by `python3 make_cases.py` in this folder; `tests/test_views.py` reads t
 | power_gates.txt | PW and SYNC of the gate-level view: 4 clocks in frame 1 and 24 clocks in frame 2 |
 | power_cosim.txt | PW, SYNC, VDD and the unknown flag of the co-simulated view: 4.02 and 23.99 clocks |
 | nounknown/ | both views as power_gates.txt, so the co-simulated file lacks VDD and the unknown flag |
+| nopulse/ | as power_gates.txt and power_cosim.txt, with no pulse in frame 1 of the gate-level view |
