@@ -63,31 +63,42 @@ time the biases need.
 ## Results
 
 Figures come from the schematic (no block is drawn yet); signoff/pending lists each row not yet met with
-its figure. The runs are `signoff sim signoff/ingcap.toml BENCH --corner C` on commit fcae703 of
-2026-12-22, the commit before this table.
+its figure. Unless a row says otherwise they are from `signoff run signoff/ingcap.toml` in `.ci/run` on a
+clean clone of commit 9734053 (2026-12-23), whose results this table records, at the corners named.
 
-| row | limit | figure | met | bench, corner |
-|---|---|---|---|---|
-| function_typical | at most 5% FS at tt | 8.70% FS (frame 1 after calibration reads -0.1468 at r = -1/8) | no | convert, tt |
-| function | at most 5% FS | 8.70% FS at tt, 0.45% at slow_cold | no | convert, tt and slow_cold |
-| single_pulse | 0 frames | 0 at tt and slow_cold, including r = 0.32 | yes | convert, tt and slow_cold |
-| selftest_code0..3 | at most 5% FS | 1.56, 0.56, 1.13, 4.54 at tt; 0.36, 0.14, 0.77, 1.46 at slow_cold; 4.53, 1.62, 1.81, 7.56 at fast_hot | code 3 no | selftest, three corners |
-| nonlinearity | at most 0.5% FS | 16.6% FS at tt | no | linearity, tt |
-| parasitic_shift | at most 0.5% FS | 72% FS at tt | no | parasitic, tt |
-| offset | 3 sigma at most 3% FS | 7.4% FS (sigma 2.48), 20 samples | no | offset, tt with mismatch |
-| startup | at most 3 frames | 4 frames | no | startup, tt |
-| power | at most 15 uW | 9.52 uW | yes | power, tt, gate-level sequencer |
-| view_agreement | at most 0.2% FS | no value: no pulse at -FS in either view; 0.36% FS at +FS | no | power, tt |
-| servo equilibrium (no row) | within 1% | -1.4% at tt, -0.8% at slow_cold, -3.1% at fast_hot (last frame of the run) | no | convert, three corners |
-| zero error of the demo frame (no row) | none | -1.51% FS, PW 13.849 clocks | none | offset without mismatch, tt |
+| row | limit | tt | slow_cold | fast_hot | met |
+|---|---|---|---|---|---|
+| function_typical | at most 5% FS | 8.70 | | | no |
+| function | at most 5% FS | 8.70 | 0.45 | 8.52 | no |
+| single_pulse | 0 frames | 0 | 0 | 0 | yes |
+| selftest_code0 | at most 5% FS | 1.56 | 0.36 | 4.53 | yes |
+| selftest_code1 | at most 5% FS | 0.56 | 0.14 | 1.62 | yes |
+| selftest_code2 | at most 5% FS | 1.13 | 0.77 | 1.81 | yes |
+| selftest_code3 | at most 5% FS | 4.54 | 1.46 | 7.56 | no |
+| nonlinearity | at most 0.5% FS | 16.6 | 2.9 | 16.2 | no |
+| parasitic_shift | at most 0.5% FS | 72 | 93 | 109 | no |
+| offset | 3 sigma at most 3% FS | 6.2 (20 samples, from -8.7 to +6.2 about the mean) | | | no |
+| noise | at most 2 fF rms (.noise estimate) | 4.67 | 5.72 | 3.91 | no |
+| stability_diff | at least 60 deg | 86.95 to 87.00 over the corners | | | yes |
+| stability_cm | at least 45 deg | 85.15 to 85.24 over the corners | | | yes |
+| startup | at most 3 frames | 4 | 3 | 4 | no |
+| power | at most 15 uW | 9.52 | | | yes |
+| power_stretch | at most 8 uW | 9.52 | | | no (stretch) |
+| view_agreement | at most 0.2% FS | no value (no pulse at -FS in either view; 0.36% FS at +FS) | | | no |
 
-The noise and stability figures were not rerun: the charge amplifier did not change. The last measured
-were noise 3.89 to 5.69 fF rms (at most 2, not met) and phase margins of 86.96 and 85.15 degrees.
+The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
+benches for each frame. In the convert run it is -13.1, -11.4, -5.8, -2.9, -1.8 and -1.4% in frames 1 to 6
+at tt, -25.1% in frame 1 and within -0.15% from frame 3 at slow_cold, and -11.7 to -3.1% in frames 2 to 6 at
+fast_hot. It should stay within 1%, and doc/design_notes.md (Servo slow to settle after the calibration
+frame) records the attempts so far. The zero error of the demo frame (`make demo`, the offset bench without
+mismatch at tt, a separate run of commit fcae703) is -1.51% FS, PW 13.849 clocks.
 
 The view comparison outside CI, `make -j2 views`, reran the power bench at slow_cold and at tt with half
 the largest time step; doc/views.md records it.
 
-A co-simulated frame takes about 24 CPU-s at tt and a gate-level one about 6 CPU minutes. CI_TIME
+The CI run above took 1701 s of wall time on 8 cores, with 5277 CPU-s (88 minutes) in `make check`, nearly
+all of it ngspice, against a budget of 150 CPU minutes. The power bench, with its gate-level sequencer, is
+the longest single run at about 35 CPU minutes; a co-simulated frame takes about 24 CPU-s at tt.
 
 ## Set-up
 
