@@ -322,6 +322,7 @@ echo "update_charge_w3_fc = $&q3"
 echo "update_charge_w4_fc = $&q4"
 echo "update_charge_w5_fc = $&q5"
 echo "update_charge_fc = $&qsigned"
+echo "update_charge_abs_fc = $&qworst"
 echo "update_charge_is_pct = $&qpct"
 echo "outp_peak_v = $&vopk"
 echo "vh_drift_v_per_s = $&drift"

@@ -258,6 +258,7 @@ echo "c_hold_pf = $&chpf\"""" % dict(n=nz, zg=zg))
 for i in range(nz):
     c.append('echo "update_charge_w%d_fc = $&q%d"' % (i, i))
 c.append("""echo "update_charge_fc = $&qsigned"
+echo "update_charge_abs_fc = $&qworst"
 echo "update_charge_is_pct = $&qpct"
 echo "outp_peak_v = $&vopk"
 echo "vh_drift_v_per_s = $&drift"

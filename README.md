@@ -56,7 +56,7 @@ touches an analog node, and d_cosim delays every output by 100 ns, which moves a
 edges together. The bench clock reaches the logic through a kit buffer on VDD from time zero, and a run
 fails when any sequencer output is unknown once VDD passes 90%. The power bench holds every cell at
 transistor level and a second, co-simulated copy of the converter on its own supply; both convert -FS and
-+FS, and the row view_agreement holds their readings within 0.2% FS. Every gate-level run fails when SYNC
++FS, and the row view_agreement asks for their readings to agree within 0.2% FS (not met yet). Every gate-level run fails when SYNC
 edges are not 64 clocks apart. RSTN is held low for 70 us from the start of the supply ramp, the power-on
 time the biases need.
 
@@ -64,7 +64,9 @@ time the biases need.
 
 Figures come from the schematic (no block is drawn yet); signoff/pending lists each row not yet met with
 its figure. Unless a row says otherwise they are from `signoff run signoff/ingcap.toml` in `.ci/run` on a
-clean clone of commit 9734053 (2026-12-23), whose results this table records, at the corners named.
+clean clone of commit 9734053 (2026-12-23), whose results this table records, at the corners named;
+servo_update_charge, a row of the project's own, comes from `signoff sim signoff/ingcap.toml block_rampgen`
+on the next commit, which added it.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
@@ -82,6 +84,7 @@ clean clone of commit 9734053 (2026-12-23), whose results this table records, at
 | stability_diff | at least 60 deg | 86.95 to 87.00 over the corners | | | yes |
 | stability_cm | at least 45 deg | 85.15 to 85.24 over the corners | | | yes |
 | startup | at most 3 frames | 4 | 3 | 4 | no |
+| servo_update_charge | at most 0.3 fC | 0.087 | 0.222 | 0.163 | yes |
 | power | at most 15 uW | 9.52 | | | yes |
 | power_stretch | at most 8 uW | 9.52 | | | no (stretch) |
 | view_agreement | at most 0.2% FS | no value (no pulse at -FS in either view; 0.36% FS at +FS) | | | no |
