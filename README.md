@@ -64,9 +64,9 @@ time the biases need.
 
 Figures come from the schematic (no block is drawn yet); signoff/pending lists each row not yet met with
 its figure. Unless a row says otherwise they are from `signoff run signoff/ingcap.toml` in `.ci/run` on a
-clean clone of commit 9734053 (2026-12-23), whose results this table records, at the corners named;
-servo_update_charge, a row of the project's own, comes from `signoff sim signoff/ingcap.toml block_rampgen`
-on the next commit, which added it.
+clean clone of commit 993439a (2026-12-23), whose results this table records, at the corners named. An
+earlier CI run of commit 9734053, before the project's own row servo_update_charge was added, gave the same
+figure for every other row.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ mismatch at tt, a separate run of commit fcae703) is -1.51% FS, PW 13.849 clocks
 The view comparison outside CI, `make -j2 views`, reran the power bench at slow_cold and at tt with half
 the largest time step; doc/views.md records it.
 
-The CI run above took 1701 s of wall time on 8 cores, with 5277 CPU-s (88 minutes) in `make check`, nearly
+The CI run above took 1588 s of wall time on 8 cores, with 5230 CPU-s (87 minutes) in `make check`, nearly
 all of it ngspice, against a budget of 150 CPU minutes. The power bench, with its gate-level sequencer, is
 the longest single run at about 35 CPU minutes; a co-simulated frame takes about 24 CPU-s at tt.
 
