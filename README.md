@@ -101,7 +101,8 @@ the largest time step; doc/views.md records it.
 
 The CI run above took 1588 s of wall time on 8 cores, with 5230 CPU-s (87 minutes) in `make check`, nearly
 all of it ngspice, against a budget of 150 CPU minutes. The power bench, with its gate-level sequencer, is
-the longest single run at about 35 CPU minutes; a co-simulated frame takes about 24 CPU-s at tt.
+the longest single run at about 35 CPU minutes. The offset bench without mismatch at tt (commit fcae703), about
+2.1 co-simulated frames after its power-on time, took 55 CPU-s.
 
 ## Set-up
 

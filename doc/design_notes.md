@@ -91,8 +91,8 @@ charge from the output level (0.8 V) to x (0.56 V), about 0.2 fC a plate at ever
 plates' errors add, while the held pair cancels them inside each pair and between the pairs.
 
 The block bench now drives OUTP and OUTN with the whole circuit's plate-edge overshoot and measures the
-charge that a Vod(15) = Vod(5) update puts on the hold capacitor: at most 0.09 fC at tt, 0.22 at slow_cold
-and 0.16 at fast_hot, the last in a window whose output common mode at 15 sits 20 mV above the earlier
+charge that a Vod(15) = Vod(5) update puts on the hold capacitor (row servo_update_charge, CI run of
+commit 993439a): at most 0.09 fC at tt, 0.22 at slow_cold and 0.16 at fast_hot, the last in a window whose output common mode at 15 sits 20 mV above the earlier
 windows'. The update gain is -0.057 V of vh per volt of Vod(15) - Vod(5) at tt (-0.054 and -0.064), and
 the loop gain 0.69 a window (0.76 and 0.63). The 1.16 read before took the hold node's drift after the
 preset as part of the update; the bench now refers the +20 mV update to the zero update before it. With
