@@ -4,10 +4,11 @@
 .include benches/include/harness.spice
 
 * TEST and CODE change at clock 62 and are sampled at the next frame start. Frame 0 calibrates with
-* TEST low and nothing attached, frame 1 calibrates after the TEST edge, and frames 2 to 5 give
-* codes 11, 10, 01 and 00. Code 00 is -FS, so the run ends at clock 50, after its PW fall at 47.
+* TEST low and nothing attached. The TEST edge brings a settling frame without SYNC, so frame 1, the
+* calibration frame, starts two frames after frame 0, and frames 2 to 5 give codes 11, 10, 01 and 00.
+* Code 00 is -FS, so the run ends at clock 50, after its PW fall at 47.
 .param tstep={tf0+62*tclk}
-.csparam tstop={tf0+5*tframe+50*tclk}
+.csparam tstop={tf0+6*tframe+50*tclk}
 
 XH VDD IBIAS supply
 XC VDD CLK clock
@@ -16,10 +17,10 @@ VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 VTEST tst 0 PWL(0 0 {tstep} 0 {tstep+10n} {vdd})
 RTEST tst TEST 10k
-VCODE1 cd1 0 PWL(0 {vdd} {tstep+3*tframe} {vdd} {tstep+3*tframe+10n} 0)
+VCODE1 cd1 0 PWL(0 {vdd} {tstep+4*tframe} {vdd} {tstep+4*tframe+10n} 0)
 RCODE1 cd1 CODE1 10k
-VCODE0 cd0 0 PWL(0 {vdd} {tstep+2*tframe} {vdd} {tstep+2*tframe+10n} 0
-+ {tstep+3*tframe} 0 {tstep+3*tframe+10n} {vdd} {tstep+4*tframe} {vdd} {tstep+4*tframe+10n} 0)
+VCODE0 cd0 0 PWL(0 {vdd} {tstep+3*tframe} {vdd} {tstep+3*tframe+10n} 0
++ {tstep+4*tframe} 0 {tstep+4*tframe+10n} {vdd} {tstep+5*tframe} {vdd} {tstep+5*tframe+10n} 0)
 RCODE0 cd0 CODE0 10k
 CPADP PLATE 0 1p
 CPAD1 SNS1 0 1p

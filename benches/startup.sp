@@ -5,10 +5,11 @@
 .include benches/include/sensor.spice
 
 * The second reset falls at clock 38 of frame 3 (phase B) and lasts three clocks. Its release is
-* synchronised, so frame 0 of the second segment starts at clock 44, and the run ends at the PW
-* fall of its frame 3 (clock 57 at +FS, and 60 at the latest, where PW is clipped).
+* synchronised, so the settling frame starts at clock 44 and frame 0 of the second segment one frame
+* later. The run ends at the PW fall of its frame 3 (clock 57 at +FS, and 60 at the latest, where PW
+* is clipped).
 .param treset={tf0+3*tframe+38*tclk+0.3*tclk}
-.csparam tstop={tf0+3*tframe+44*tclk+3*tframe+60.5*tclk}
+.csparam tstop={tf0+3*tframe+44*tclk+4*tframe+60.5*tclk}
 
 XH VDD IBIAS supply
 XC VDD CLK clock

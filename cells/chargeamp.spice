@@ -62,9 +62,9 @@ XCC8 INN PLATEB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF unit
 
 * RESET SWITCHES
 XSPN OUTN RST INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ lvt for overdrive at 1.62 V
-XSPP OUTN rstb INP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, its minimum L
+XSPP OUTN rstb INP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, as the sense switches
 XSNN OUTP RST INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as XSPN
-XSNP OUTP rstb INN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSPP
+XSNP OUTP rstb INN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSPP
 
 * COMMON-MODE SENSE
 XCS1 INP CMS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, light load on the summing node
@@ -75,9 +75,9 @@ XCS2 INN CMS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ matches XCS1
 XCR1 rp rc sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF, twice the sense cap: fast start-up
 XCR2 rn rc sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ matches XCR1
 XRPN rp RST INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low injection
-XRPP rp rstb INP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low injection
+XRPP rp rstb INP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, standard Vt
 XRNN rn RST INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XRPN
-XRNP rn rstb INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XRPP
+XRNP rn rstb INN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XRPP
 XRCS rc RST CMS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near 0.6 V, NMOS alone
 XVPN rp rstb VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 XVPP rp RST VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum

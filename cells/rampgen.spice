@@ -96,10 +96,10 @@ XF5 ft VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 
 * LOCAL REFERENCE
 * The samples and the integrator refer to vr, not VBN, so their charge kicks stay local.
-XV1 vr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source, 55 nA
-XV2 vr vr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, VBN's density
+XV1 vr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ source, 220 nA: sample kicks on vr decay within a clock
+XV2 vr vr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ diode, VBN's density
 XCV vr VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ decap, 4 pF, so sample kicks move vr and vh little
-* Tie vr to VBN in preset: from its own 55 nA the decap would take 40 us to charge after power-up.
+* Tie vr to VBN in preset, so it starts near its own level after power-up.
 XVS vr ri VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 
 * SERVO INTEGRATOR

@@ -181,12 +181,14 @@ def need_width(records, key):
 
 
 def settle_frames(widths, settled):
-    """Frames from reset release (the calibration frame is 1) until every later width is settled."""
-    count = len(widths) + 1
+    """Frames from reset release until every later width is settled.
+
+    `widths` starts at the calibration frame, the first with SYNC; the settling frame before it counts as 1."""
+    count = len(widths) + 2
     for index in range(len(widths) - 1, -1, -1):
         if not (np.isfinite(widths[index]) and abs(widths[index] - settled) <= SETTLED_CLOCKS):
             break
-        count = index + 1
+        count = index + 2
     return count
 
 
@@ -239,6 +241,7 @@ def figures(kind, records, expect):
     servo = [records[key]["servo_error_pct"] for key in sorted(expect) if "servo_error_pct" in records[key]]
     if servo:
         lines.append(f"servo_error_pct = {worst(servo):.4f}")
+        lines.append(f"servo_equilibrium_pct = {servo[-1]:.4f}")
     return lines
 
 

@@ -32,28 +32,34 @@ module sequencer (
     else       {rs_n, rs1} <= {rs1, 1'b1};
 
   // FRAME COUNTER AND FRAME KIND
+  // A settling frame, without SYNC, and a calibration frame follow the reset release and every TEST
+  // edge. PW stays low in both.
   logic [5:0] c, cn;
-  logic       cal;
-  assign cn = c + 6'd1;
+  logic       settle, cal, settle_n;
+  assign cn       = c + 6'd1;
+  assign settle_n = rsth | (test ^ testq);
 
   always_ff @(posedge clk or negedge rs_n)
     if (!rs_n) begin
-      c     <= 6'd63;
-      cal   <= 1'b1;
-      testq <= 1'b0;
-      codeq <= 2'b00;
+      c      <= 6'd63;
+      settle <= 1'b1;
+      cal    <= 1'b1;
+      testq  <= 1'b0;
+      codeq  <= 2'b00;
     end else begin
       c <= cn;
       if (c == 6'd63) begin
-        cal   <= rsth | (test ^ testq);
-        testq <= test;
-        codeq <= code;
+        settle <= settle_n;
+        cal    <= settle_n | settle;
+        testq  <= test;
+        codeq  <= code;
       end
     end
 
   // POSEDGE OUTPUTS
-  // Each flop loads its value for count cn. At cn = 0 both frame kinds give the
-  // same values, so using the old frame's cal on the frame-start edge is safe.
+  // Each flop loads its value for count cn. At cn = 0 every frame kind gives the
+  // same values, so using the old frame's kind on the frame-start edge is safe.
+  // SYNC alone looks ahead, so that a settling frame gives none.
   logic clr_n;  // pw clear, low in [60,64)
   always_ff @(posedge clk or negedge rs_n)
     if (!rs_n) begin
@@ -69,19 +75,34 @@ module sequencer (
       upd   <= 1'b0;
       sync  <= 1'b0;
     end else begin
-      // c is 63 until the first frame, so rsth falls at edge 1
-      rsth  <= rsth & c[0];
+      // The preset lasts into the settling frame, so the samples track the refreshed reset level.
+      rsth  <= rsth & (cn != 6'd30);
       clr_n <= cn < 6'd60;
-      sync  <= cn == 6'd0;
+      sync  <= cn == 6'd0 && !settle_n;
       az    <= cn == 6'd16 || cn == 6'd17;
-      if (cal) begin
-        rst  <= cn[3:1] == 3'd0 || cn >= 6'd48;
+      if (settle) begin
+        // Clocks 0-35 toggle the reset to refresh the common-mode capacitors while the biases
+        // settle; one servo window then runs at 36.
+        rst  <= cn < 6'd36 ? !cn[0] : cn[5:1] == 5'd18 || cn[5:1] == 5'd26;
         s1p  <= 1'b1;
         s2p  <= 1'b1;
         s2n  <= 1'b0;
-        smp1 <= cn[3:0] == 4'd4 && cn < 6'd48;
-        smp2 <= cn[3:0] == 4'd14 && cn < 6'd48;
-        upd  <= cn[3:0] == 4'd0 && cn != 6'd0;
+        smp1 <= cn == 6'd40;
+        smp2 <= cn == 6'd50;
+        upd  <= cn == 6'd52;
+      end else if (cal) begin
+        // Clocks 0-11 toggle the reset to refresh the common-mode capacitors, then two servo
+        // windows run at 12 and 36, each timed as a converting frame's window from clock 0. The
+        // reset before the second window and before the next frame starts 3.5 clocks after the plate
+        // rise, so the amplifier has time to recover from that step.
+        rst  <= cn < 6'd12 ? !cn[0] : cn[5:1] == 5'd6 || cn[5:1] == 5'd14 || (cn >= 6'd34 && cn < 6'd38)
+                || cn[5:1] == 5'd26 || cn >= 6'd58;
+        s1p  <= 1'b1;
+        s2p  <= 1'b1;
+        s2n  <= 1'b0;
+        smp1 <= cn == 6'd16 || cn == 6'd40;
+        smp2 <= cn == 6'd26 || cn == 6'd50;
+        upd  <= cn == 6'd28 || cn == 6'd52;
       end else begin
         rst  <= cn < 6'd2 || cn == 6'd16 || cn == 6'd17;
         s1p  <= cn < 6'd24;
@@ -103,12 +124,18 @@ module sequencer (
       dn        <= 1'b0;
       inc       <= 1'b0;
       plate_ctl <= 1'b1;
-    end else if (cal) begin
-      srv       <= c == 6'd63 || c < 6'd47;
+    end else if (settle) begin
+      srv       <= c >= 6'd35 && c < 6'd51;
       up        <= 1'b0;
       dn        <= 1'b0;
       inc       <= 1'b0;
-      plate_ctl <= !(c[3:0] >= 4'd5 && c < 6'd48);
+      plate_ctl <= !(c >= 6'd41 && c < 6'd54);
+    end else if (cal) begin
+      srv       <= c == 6'd63 || (c >= 6'd11 && c < 6'd27) || (c >= 6'd35 && c < 6'd51);
+      up        <= 1'b0;
+      dn        <= 1'b0;
+      inc       <= 1'b0;
+      plate_ctl <= !((c >= 6'd17 && c < 6'd30) || (c >= 6'd41 && c < 6'd54));
     end else begin
       srv       <= c == 6'd63 || c < 6'd15;
       up        <= c >= 6'd31 && c < 6'd45;

@@ -133,6 +133,14 @@ def test_servo_error_is_printed_as_the_worst():
     assert figure(lines, "servo_error_pct") == pytest.approx(0.7)
 
 
+def test_servo_equilibrium_is_the_last_frame_in_both_orders():
+    for first, last in ((-0.4, 0.7), (0.7, -0.4)):
+        records = {(0, 1): {"count": 1, "width": 4.0, "servo_error_pct": first},
+                   (0, 2): {"count": 1, "width": 24.0, "servo_error_pct": last}}
+        lines = pulse.figures("convert", records, {(0, 1): -0.25, (0, 2): 0.25})
+        assert figure(lines, "servo_equilibrium_pct") == pytest.approx(last)
+
+
 def test_servo_error_needs_its_vectors():
     with pytest.raises(pulse.MeasureError, match="plate, isrc and isnk"):
         known("cosim.txt", columns=COSIM, csum=4e-12)
@@ -173,10 +181,10 @@ def test_selftest_codes_in_order(codes):
     assert errors.index(max(errors)) == (0 if codes[0] == 4.1 else 3)
 
 
-def test_settle_frames_counts_from_the_calibration_frame():
-    assert pulse.settle_frames([np.nan, 24.0, 24.0, 24.0], 24.0) == 2
-    assert pulse.settle_frames([np.nan, 23.5, 24.05, 24.0], 24.0) == 3
-    assert pulse.settle_frames([np.nan, 24.0, 23.5, 24.0], 24.0) == 4
+def test_settle_frames_counts_the_settling_frame_before_calibration():
+    assert pulse.settle_frames([np.nan, 24.0, 24.0, 24.0], 24.0) == 3
+    assert pulse.settle_frames([np.nan, 23.5, 24.05, 24.0], 24.0) == 4
+    assert pulse.settle_frames([np.nan, 24.0, 23.5, 24.0], 24.0) == 5
 
 
 def test_frame_argument():

@@ -2,9 +2,10 @@
 * The clock runs from time zero through a kit buffer on VDD, so it follows the supply ramp and the
 * sequencer's asynchronous reset acts while the supply comes up. Rising edges fall on 15 us + k tclk.
 .param tclk=1.5625u tclk0={15u-9*tclk}
-* RSTN rises a power-on time after the supply ramp, when the biases have settled; frame 0 then starts
-* on the third clock edge (tf0), because the release is synchronised.
-.param trstn={20u+32*tclk} tf0={24.375u+32*tclk} tframe={64*tclk}
+* RSTN rises a power-on time after the supply ramp, when the biases have settled. The release is
+* synchronised, so the settling frame starts on the third clock edge after it, and frame 0, the
+* calibration frame with the first SYNC, one frame later (tf0).
+.param tframe={64*tclk} trstn={20u+32*tclk} tf0={24.375u+32*tclk+tframe}
 
 .subckt supply VDD IBIAS
 VSUP sup 0 PWL(0 0 10u {vdd})
