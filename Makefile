@@ -51,7 +51,7 @@ check: seq test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # DEMONSTRATION
-# One calibration frame and one conversion of r = 0 at 5 pF, typical corner, nominal devices.
+# The settling and calibration frames and one conversion of r = 0 at 5 pF, typical corner, nominal devices.
 DEMO_RUN = build/signoff/ingcap.sim.offset/spec/offset/tt
 
 demo: seq

@@ -3,11 +3,11 @@
 .include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 
-* TEST and CODE change at clock 62 and are sampled at the next frame start. Frame 0 calibrates with
-* TEST low and nothing attached. The TEST edge brings a settling frame without SYNC, so frame 1, the
-* calibration frame, starts two frames after frame 0, and frames 2 to 5 give codes 11, 10, 01 and 00.
-* Code 00 is -FS, so the run ends at clock 50, after its PW fall at 47.
-.param tstep={tf0+62*tclk}
+* TEST and CODE change at clock 60, two clocks ahead of their synchroniser, and are sampled at the next
+* frame start. Frame 0 calibrates with TEST low and nothing attached. The TEST edge brings a settling
+* frame without SYNC, so frame 1, the calibration frame, starts two frames after frame 0, and frames 2
+* to 5 give codes 11, 10, 01 and 00. Code 00 is -FS, so the run ends at clock 50, after its PW fall at 47.
+.param tstep={tf0+60*tclk}
 .csparam tstop={tf0+6*tframe+50*tclk}
 
 XH VDD IBIAS supply

@@ -31,30 +31,42 @@ module sequencer (
     if (!rstn) {rs_n, rs1} <= 2'b00;
     else       {rs_n, rs1} <= {rs1, 1'b1};
 
+  // TEST AND CODE SYNCHRONISER
+  // The tester drives TEST and CODE without regard to CLK. No reset: the clock runs through the
+  // power-on reset, so both stages are known long before they are used.
+  logic [2:0] mode1, mode2;
+  always_ff @(posedge clk)
+    {mode2, mode1} <= {mode1, test, code};
+
   // FRAME COUNTER AND FRAME KIND
   // A settling frame, without SYNC, and a calibration frame follow the reset release and every TEST
   // edge. PW stays low in both.
   logic [5:0] c, cn;
   logic       settle, cal, settle_n;
+  logic [2:0] mode;                     // TEST and CODE as sampled at frame start
   assign cn       = c + 6'd1;
-  assign settle_n = rsth | (test ^ testq);
+  assign settle_n = rsth | (mode2[2] ^ testq);
 
   always_ff @(posedge clk or negedge rs_n)
     if (!rs_n) begin
       c      <= 6'd63;
       settle <= 1'b1;
       cal    <= 1'b1;
-      testq  <= 1'b0;
-      codeq  <= 2'b00;
+      mode   <= 3'b000;
     end else begin
       c <= cn;
       if (c == 6'd63) begin
         settle <= settle_n;
         cal    <= settle_n | settle;
-        testq  <= test;
-        codeq  <= code;
+        mode   <= mode2;
       end
     end
+
+  // The bank follows half a clock into the frame, when every frame kind is in reset with both sense
+  // nodes on INP: at the frame-start edge a sense node that floated through phase C is just closing.
+  always_ff @(negedge clk or negedge rs_n)
+    if (!rs_n)       {testq, codeq} <= 3'b000;
+    else if (c == 0) {testq, codeq} <= mode;
 
   // POSEDGE OUTPUTS
   // Each flop loads its value for count cn. At cn = 0 every frame kind gives the
@@ -79,7 +91,7 @@ module sequencer (
       rsth  <= rsth & (cn != 6'd30);
       clr_n <= cn < 6'd60;
       sync  <= cn == 6'd0 && !settle_n;
-      az    <= cn == 6'd16 || cn == 6'd17;
+      az    <= (cn == 6'd16 || cn == 6'd17) && !settle && !cal;
       if (settle) begin
         // Clocks 0-35 toggle the reset to refresh the common-mode capacitors while the biases
         // settle; one servo window then runs at 36.

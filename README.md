@@ -40,12 +40,12 @@ hysteresis cancel.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | in | 640 kHz clock |
 | IBIAS | in | 100 nA bias current into the pin |
-| RSTN | in | asynchronous reset, active low; the first frame after release calibrates |
-| TEST, CODE1, CODE0 | in | self-test enable and code, sampled at frame start |
+| RSTN | in | asynchronous reset, active low; a settling frame and a calibration frame follow the release |
+| TEST, CODE1, CODE0 | in | self-test enable and code, sampled at frame start; a TEST edge brings a settling and a calibration frame |
 | PLATE | out | sensor plate drive, 0 to VDD |
 | SNS1, SNS2 | in | sense nodes |
 | PW | out | conversion pulse |
-| SYNC | out | high for the first clock of each frame |
+| SYNC | out | high for the first clock of each frame but the settling frame |
 
 ## Simulation views
 
@@ -110,7 +110,7 @@ The project needs the sign-off command `signoff` on the PATH, ngspice with its d
 Yosys, Python 3 with numpy and pytest, and the SKY130 kit under PDK_ROOT (default /opt/pdk). Only a last line of SIGNOFF PASS from `signoff run` means
 signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
-    make demo     # one calibration frame and one conversion of r = 0 at 5 pF, tt: prints the pulse width and ratio
+    make demo     # settling and calibration frames, then one conversion of r = 0 at 5 pF, tt: prints the pulse width and ratio
     make check    # builds the sequencer netlist, runs pytest, then signoff run on every configuration in signoff/
 
 `make plot` redraws doc/conversion.png (the integrator output and PW of the demo frame) with

@@ -141,7 +141,7 @@ has no rise in B to set PW. PW now sets on the first rise of CMP and UP, which i
 the start of B when CMP is already high, and the over-range frame then gave one pulse of 28.5 clocks,
 clipped at the start of B.
 
-## Servo slow to settle after the calibration frame (open)
+## Servo slow to settle after the calibration frame
 With the held-top-plate sample and the 70 us power-on time, the convert bench at tt (first run after both)
 read frame 1 (r = -1/8) at -0.1468, 8.7% FS off, because I_S was 13% low after the calibration frame. The
 converting frames then removed about half of the error each (-11.4, -5.8, -2.9, -1.8 and -1.4% in frames 2
@@ -162,4 +162,53 @@ and at plate edges; 10 mV on vh is about 10% of the mirror current. The summing 
 0.2 V below VCM at the start of the calibration frame and reaches VCM only by its third window, because the
 common-mode refresh capacitors are not refreshed through the long power-on reset. VCM itself dips 80 mV at
 each reset release. A vr that no bias kick reaches (or a hold referred to VSS), a common-mode refresh during
-reset and a stiffer VCM come next. function_typical, function and the servo equilibrium error stay pending.
+reset and a stiffer VCM come next.
+
+The fourth attempt traced the run with the servo's nodes probed (the convert deck at tt, stopped after four
+frames) and found four causes, each in a note below; the first converting frame now starts within 0.5% of
+I_S at every corner. The sampled difference Vod(15) - Vod(5) against the servo error showed that the calibration
+windows balanced 28 to 57% away from a converting frame's window: the plate rose inside the reset between
+windows, all 7.2 pC landed on INP, and the amplifier, slewing in unity feedback, had not recovered when the
+next window sampled (INP 0.81 V, INN 0.70 V at its first sample). With the four fixes the convert bench gives 0.49, 0.26 and 0.09% at tt in the first three converting
+frames, -0.38, 0.38 and -0.22% at slow_cold, and 0.08, -0.46 and -0.30% at fast_hot (the same deck with
+probes, five frames).
+
+## Calibration windows unlike a converting window
+The calibration frame ran three 16-clock windows with the plate rising in the reset between them. Moving
+the rise out of the reset but 0.5 clock before it was worse (the amplifier needs about five clocks to
+recover from a plate step, and the reset then caught it halfway). Each calibration window is now timed as
+a converting frame's window from clock 0: reset for two clocks, first sample three clocks after the
+release, plate fall half a clock later, second sample ten clocks after the first, mirror off, update during
+a reset, and the plate rise half a clock after that reset. Two such windows fit a frame, at clocks 12 and 36,
+and the reset before the second window, and the one before the next frame, start 3.5 clocks after the plate
+rise so that the amplifier has recovered when they close. At slow_cold a two-clock reset there left Vod
+0.39 V off at the next first sample.
+
+## Common mode unrefreshed after a long reset
+Through the power-on reset the amplifier stays in reset, and its common-mode refresh capacitors sit across
+the sense capacitors without being refreshed, so the summing nodes came out 0.2 V below VCM. Each refresh
+at a reset release then kicked VCM by 70 mV, VBN by 23 mV and VBP by 28 mV, and vr and the held gate with
+them, so the first windows ran on moving biases. A settling frame without SYNC now follows the reset
+release and every TEST edge: the reset toggles every clock up to clock 35 (18 refreshes, the biases settle),
+the rampgen preset lasts to clock 30 so that the sample capacitors track the refreshed reset level instead
+of the power-on one, and one servo window runs at clock 36. The calibration frame follows, so three
+updates precede the first converting frame. Larger decoupling (7.2 pF on VCM, VBN and VBP) was tried
+first and made it worse: VCM, charged from 100 nA, was still at 0.50 V in the first window.
+
+## Off lvt PMOS switches leaked into the summing nodes
+With calibration fixed, the servo still settled 1.2% low at tt and 3.1% low at fast_hot, a charge of about
+100 fC per window that was not the sampled difference. The summed device currents of the run showed it: an
+lvt PMOS switch held off with its gate at VDD and its terminals near 0.8 V drew about 1.5 nA in these models
+(24 fC in a window for a 2 um sense switch), and the sense, reset and refresh switches do not load INP and
+INN alike while both sense nodes are on INP. Those PMOS devices are standard Vt now; their NMOS partners,
+lvt where they were, carry the switch at 1.62 V. The equilibrium moved from -1.24 to +0.16% at tt with an
+ideal vr, and the servo's own ramp and steering switches, which must pass current near 0.8 V, stay lvt and
+load INP and INN equally.
+
+## Held gate followed a soft reference
+The servo integrator holds its charge against vr, so vh follows vr, and the samples kick vr by 2 to 3 mV at
+each sample in a converting frame (10 mV in the first window after power-on). With vr a 55 nA diode,
+the kicks decayed over several clocks inside the window and, at slow_cold, shifted I_S by 7% from one frame
+to the next. The vr diode now runs at 220 nA (four fingers of the unit, 0.3 uW more), so a kick decays
+within a clock.
+
