@@ -96,9 +96,9 @@ XF5 ft VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 
 * LOCAL REFERENCE
 * The samples and the integrator refer to vr, not VBN, so their charge kicks stay local.
-XV1 vr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ source, 220 nA: sample kicks on vr decay within a clock
-XV2 vr vr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ diode, VBN's density
-XCV vr VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ decap, 4 pF, so sample kicks move vr and vh little
+XV1 vr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ source, 110 nA: sample kicks on vr decay in about two clocks
+XV2 vr vr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ diode, VBN's density
+XCV vr VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ decap, 8 pF, so sample kicks move vr and vh little
 * Tie vr to VBN in preset, so it starts near its own level after power-up.
 XVS vr ri VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 

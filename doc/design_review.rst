@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan against the specification added case 11. The changes after the first build (the
 co-simulated sequencer, the servo update judged as charge and the drawn amplifier's own configuration) had
-the same review, which gave cases 12 to 16. Each finding below names the failing case, its severity, the fix
+the same review, which gave cases 12 to 16. The settling frame and the new calibration windows had it too,
+with a hand trace of the frame kinds and a short Icarus run that asserted RSTN and toggled TEST and CODE at
+random, and gave cases 17 to 20. Each finding below names the failing case, its severity, the fix
 taken and the bench that covers it. Where a covering bench's row is still unmet, signoff/pending says so.
 
 .. list-table::
@@ -119,3 +121,33 @@ taken and the bench that covers it. Where a covering bench's row is still unmet,
      - The bench clock runs from time zero through a kit buffer on VDD, and a co-simulated run fails when any
        sequencer output is unknown once VDD passes 90%.
      - every co-simulated whole-circuit run
+   * - 17
+     - With a settling frame before calibration, the start-up row (at most 3 frames) is met only if the first
+       converting frame is already within 1% FS of its settled width, that is the servo within about 1% after
+       three windows.
+     - blocks the start-up row
+     - Calibration windows timed as a converting window, common-mode refresh and preset in the settling frame,
+       standard-Vt PMOS on the summing nodes and a stiffer vr, so the first converting frame starts within
+       0.5% of I_S.
+     - startup bench (settle_frames counts the settling frame); convert bench (servo error per frame)
+   * - 18
+     - TEST changing inside the setup window of the frame-start edge can load the bank state and the frame
+       kind from different samples, so a frame converts with the bank switched and no calibration.
+     - wrong self-test reading
+     - TEST and CODE pass a two-flop synchroniser, and the frame kind and the bank state take the same
+       frame-start sample.
+     - selftest bench, which runs the synchronised path (TEST and CODE change two clocks ahead); the
+       setup race itself is not simulated
+   * - 19
+     - The comparator's auto-zero at clocks 16 and 17 falls inside the first calibration window, between its
+       samples, and loads and kicks the outputs as a converting window never sees.
+     - calibration offset
+     - Auto-zero only in converting frames.
+     - convert bench (servo error per frame)
+   * - 20
+     - The bank's bottom plates switch on the frame-start edge, on which the sense nodes that floated through
+       phase C reconnect; if the bank edge wins, a floating sense node jumps about 1.3 V.
+     - junction forward bias
+     - The bank state is loaded half a clock into the frame, when every frame kind is in reset with both sense
+       nodes on INP.
+     - selftest bench, which runs the new timing; the edge race itself is not simulated

@@ -67,16 +67,19 @@ def crossings(time, value, level):
 
 
 def frame_starts(time, sync, level, split=()):
-    """Frame start times (SYNC rises) grouped in segments cut at the `split` times, and the clock period."""
+    """Frame start times (SYNC rises) grouped in segments cut at the `split` times, and the clock period.
+
+    SYNC edges are one frame apart, or two where a settling frame, which gives no SYNC, lies between."""
     rises, _ = crossings(time, sync, level)
     bounds = [-np.inf, *sorted(split), np.inf]
     segments = [rises[(rises > low) & (rises <= high)] for low, high in zip(bounds, bounds[1:])]
     periods = np.concatenate([np.diff(segment) for segment in segments])
     if len(periods) == 0:
         raise MeasureError("fewer than two SYNC edges in a segment: no whole frame")
-    frame = np.median(periods)
-    if np.any(np.abs(periods - frame) > 1e-3 * frame):
-        raise MeasureError("SYNC edges are not one frame apart")
+    frame = np.min(periods)
+    frames = periods / frame
+    if np.any((np.abs(frames - 1) > 1e-3) & (np.abs(frames - 2) > 2e-3)):
+        raise MeasureError("SYNC edges are neither one frame apart nor two around a settling frame")
     return segments, frame / CLOCKS_PER_FRAME
 
 
@@ -148,7 +151,7 @@ def measure(path, vdd, frames, columns=("pw", "sync"), split=(), csum=None):
         starts = segments[segment]
         begin = starts[index]
         if index + 1 < len(starts):
-            end = starts[index + 1]
+            end = min(starts[index + 1], begin + 1.001 * CLOCKS_PER_FRAME * clock)  # a settling frame may follow
         elif segment + 1 == len(segments) and time[-1] >= begin + LAST_FRAME_CLOCKS * clock:
             end = time[-1]
         else:

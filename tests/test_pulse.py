@@ -45,6 +45,26 @@ def test_wrong_sign_is_seen():
     assert figure(pulse.figures("convert", records, flipped), "worst_error_pct_fs") == pytest.approx(200.0, abs=0.1)
 
 
+def sync_wave(starts, clock=1.5625e-6):
+    time = np.sort(np.concatenate([np.asarray(starts) * clock + offset for offset in (-1e-9, 0.0, clock, clock + 1e-9)]))
+    sync = np.where(np.isin(time, np.asarray(starts) * clock) | np.isin(time, np.asarray(starts) * clock + clock), VDD, 0.0)
+    return time, sync
+
+
+def test_sync_gap_of_a_settling_frame_is_accepted():
+    time, sync = sync_wave([0, 64, 192, 256])
+    segments, clock = pulse.frame_starts(time, sync, VDD / 2)
+    assert clock == pytest.approx(1.5625e-6, rel=1e-6)
+    assert len(segments[0]) == 4
+
+
+def test_sync_gap_of_other_lengths_fails():
+    for starts in ([0, 64, 160, 224], [0, 64, 256, 320]):
+        time, sync = sync_wave(starts)
+        with pytest.raises(pulse.MeasureError, match="neither one frame apart"):
+            pulse.frame_starts(time, sync, VDD / 2)
+
+
 def test_swapped_edges_fail():
     with pytest.raises(pulse.MeasureError, match="falls before it rises"):
         known("swapped.txt")

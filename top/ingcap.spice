@@ -11,6 +11,9 @@ XAMP VDD VSS INP INN OUTP OUTN PLATEB RST VCM VBN VBP VCN VCP chargeamp
 XRAMP VDD VSS INP INN OUTP OUTN SRV SMP1 SMP2 UPD UP DN RSTH VCM VBN VBP VCN VCP rampgen
 XCMP VDD VSS OUTP OUTN AZ CMP VCM VBN VBP comparator
 XTB VDD VSS PLATE SNS1 SNS2 TESTQ CODEQ1 CODEQ0 testbank
+* Slow the CMP edges to a few ns: across a bare edge ngspice took one 40 to 60 ns step, and the
+* CMP-clocked flops of the transistor-level sequencer captured wrong values.
+XCCMP CMP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * ESTIMATED WIRE LOADS
 * Summing and output nodes are routed as matched pairs.

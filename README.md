@@ -47,6 +47,21 @@ hysteresis cancel.
 | PW | out | conversion pulse |
 | SYNC | out | high for the first clock of each frame but the settling frame |
 
+## Frames
+
+A frame is 64 clocks. After RSTN rises, and after every change of TEST, a settling frame and a calibration
+frame run before the converting frames, and PW stays low in both. TEST and CODE pass a two-flop
+synchroniser and are sampled at the frame start, so they must change at least two clocks before it.
+
+| frame | SYNC | clocks |
+|---|---|---|
+| settling | none | reset toggles every clock to 35 (common-mode refresh), rampgen preset to 30, one servo window at 36 |
+| calibration | yes | reset toggles to 11, servo windows at 12 and 36, each timed as a converting frame's window |
+| converting | yes | reset 0-2, servo samples at 5 and 15 around the plate fall at 5.5, excitation from 18.5, ramps 24-59, PW from the first CMP rise in B (31-45) to the first CMP fall in C (45-59) |
+
+Both sense nodes stay on INP in the settling and calibration frames, every plate edge falls outside a reset,
+and each servo update is made during a reset.
+
 ## Simulation views
 
 Every whole-circuit bench but power co-simulates the sequencer: its synthesized netlist runs in Icarus on

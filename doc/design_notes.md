@@ -209,6 +209,19 @@ load INP and INN equally.
 The servo integrator holds its charge against vr, so vh follows vr, and the samples kick vr by 2 to 3 mV at
 each sample in a converting frame (10 mV in the first window after power-on). With vr a 55 nA diode,
 the kicks decayed over several clocks inside the window and, at slow_cold, shifted I_S by 7% from one frame
-to the next. The vr diode now runs at 220 nA (four fingers of the unit, 0.3 uW more), so a kick decays
-within a clock.
+to the next. A 220 nA diode held the first converting frames within 0.5% at every corner but raised the
+noise estimate from 4.67 to 7.0 fF rms at tt (the ramp and held-current terms, which see vr through the
+servo amplifier); a 16 pF decoupling capacitor with it gave 6.6 fF. The vr diode now runs at 110 nA (two
+fingers of the unit, 0.1 uW more) with 8 pF: the first three converting frames stay within 0.75% at
+slow_cold and fast_hot (the deck with probes), and the noise estimate is 5.28 fF.
 
+
+## Parasitic step moved charge onto floating sense nodes
+The bench sensor's parasitics were charge-form capacitors to ground, so the parasitic bench's step from 0
+to 10 pF, made at clock 62 while the sense nodes float near 0.8 V, kept each node's charge and pulled it
+down by about half a volt (estimated from the node's 5 pF). The next reset could not restore that in two
+clocks, the servo window of frame 2 sampled a recovering amplifier, and its update took I_S to three times
+its value (frame 3 at tt: 700 nA against 230 nA). A real parasitic does not step while the converter runs.
+The parasitics' far plates now sit at 0.8 V in the bench sensor, so the step moves almost no charge, while
+every change of a sense node's voltage moves the same charge as into a grounded capacitor. The parasitic
+bench then read +FS within 0.13% FS of its 0 pF value at tt and fast_hot, with the servo within 0.4%.
