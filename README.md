@@ -133,8 +133,8 @@ scripts/plot_conversion.py, which needs matplotlib.
 
 ![integrator output and PW](doc/conversion.png)
 
-The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, commit fcae703); the run
-stops after the PW fall.
+The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on commit
+b3d38a8), PW 13.989 clocks; the run stops after the PW fall.
 
 ## Layout of the repository
 
