@@ -128,7 +128,7 @@ taken and the bench that covers it. Where a covering bench's row is still unmet,
      - blocks the start-up row
      - Calibration windows timed as a converting window, common-mode refresh and preset in the settling frame,
        standard-Vt PMOS on the summing nodes and a stiffer vr, so the first converting frame starts within
-       0.5% of I_S.
+       0.7% of I_S (convert bench, every corner).
      - startup bench (settle_frames counts the settling frame); convert bench (servo error per frame)
    * - 18
      - TEST changing inside the setup window of the frame-start edge can load the bank state and the frame

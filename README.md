@@ -79,45 +79,45 @@ time the biases need.
 
 Figures come from the schematic (no block is drawn yet); signoff/pending lists each row not yet met with
 its figure. Unless a row says otherwise they are from `signoff run signoff/ingcap.toml` in `.ci/run` on a
-clean clone of commit 993439a (2026-12-23), whose results this table records, at the corners named. An
-earlier CI run of commit 9734053, before the project's own row servo_update_charge was added, gave the same
-figure for every other row.
+clean clone of commit 5034649 (2026-12-23), at the corners named.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| function_typical | at most 5% FS | 8.70 | | | no |
-| function | at most 5% FS | 8.70 | 0.45 | 8.52 | no |
+| function_typical | at most 5% FS | 0.17 | | | yes |
+| function | at most 5% FS | 0.17 | 3.17 | 0.79 | yes |
 | single_pulse | 0 frames | 0 | 0 | 0 | yes |
-| selftest_code0 | at most 5% FS | 1.56 | 0.36 | 4.53 | yes |
-| selftest_code1 | at most 5% FS | 0.56 | 0.14 | 1.62 | yes |
-| selftest_code2 | at most 5% FS | 1.13 | 0.77 | 1.81 | yes |
-| selftest_code3 | at most 5% FS | 4.54 | 1.46 | 7.56 | no |
-| nonlinearity | at most 0.5% FS | 16.6 | 2.9 | 16.2 | no |
-| parasitic_shift | at most 0.5% FS | 72 | 93 | 109 | no |
-| offset | 3 sigma at most 3% FS | 6.2 (20 samples, from -8.7 to +6.2 about the mean) | | | no |
-| noise | at most 2 fF rms (.noise estimate) | 4.67 | 5.72 | 3.91 | no |
-| stability_diff | at least 60 deg | 86.95 to 87.00 over the corners | | | yes |
-| stability_cm | at least 45 deg | 85.15 to 85.24 over the corners | | | yes |
-| startup | at most 3 frames | 4 | 3 | 4 | no |
-| servo_update_charge | at most 0.3 fC | 0.087 | 0.222 | 0.163 | yes |
-| power | at most 15 uW | 9.52 | | | yes |
-| power_stretch | at most 8 uW | 9.52 | | | no (stretch) |
-| view_agreement | at most 0.2% FS | no value (no pulse at -FS in either view; 0.36% FS at +FS) | | | no |
+| selftest_code0 | at most 5% FS | 0.05 | 3.37 | 0.38 | yes |
+| selftest_code1 | at most 5% FS | 0.03 | 3.19 | 0.23 | yes |
+| selftest_code2 | at most 5% FS | 0.09 | 3.15 | 0.20 | yes |
+| selftest_code3 | at most 5% FS | 0.58 | 1.89 | 1.19 | yes |
+| nonlinearity | at most 0.5% FS | 0.013 | 0.96 | 0.33 | no |
+| parasitic_shift | at most 0.5% FS | 0.25 | 2.72 | 0.06 | no |
+| offset | 3 sigma at most 3% FS | 4.80 (20 samples: mean -0.32, sigma 1.71, mean - 3 sigma -5.45) | | | no |
+| noise | at most 2 fF rms (.noise estimate) | 5.28 | 6.14 | 4.69 | no |
+| stability_diff | at least 60 deg | 87.00 | 86.95 | 86.96 | yes |
+| stability_cm | at least 45 deg | 85.24 | 85.19 | 85.15 | yes |
+| startup | at most 3 frames | 3 | 3 | 3 | yes |
+| servo_update_charge | at most 0.3 fC | 0.082 | 0.208 | 0.090 | yes |
+| power | at most 15 uW | 9.31 | | | yes |
+| power_stretch | at most 8 uW | 9.31 | | | no (stretch) |
+| view_agreement | at most 0.2% FS | 0.22 | | | no |
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
-benches for each frame. In the convert run it is -13.1, -11.4, -5.8, -2.9, -1.8 and -1.4% in frames 1 to 6
-at tt, -25.1% in frame 1 and within -0.15% from frame 3 at slow_cold, and -11.7 to -3.1% in frames 2 to 6 at
-fast_hot. It should stay within 1%, and doc/design_notes.md (Servo slow to settle after the calibration
-frame) records the attempts so far. The zero error of the demo frame (`make demo`, the offset bench without
-mismatch at tt, a separate run of commit fcae703) is -1.51% FS, PW 13.849 clocks.
+benches for each frame (servo_equilibrium_pct is the last frame's). In the convert run it stays within
+0.13% at tt from the first converting frame, settles to 0.03% at slow_cold after -0.64, +1.09 and -0.78%
+in frames 1 to 3, and stays within 0.76% at fast_hot. In the parasitic run it is 0.15 and 0.19% at tt, but
+2.18% at slow_cold with 10 pF. At slow_cold every reading sits about 0.007 low in r (3% FS of PW) whatever
+the input, an offset rather than a gain error, which is not traced yet. The zero error of the demo frame
+(`make demo`, the offset bench without mismatch at tt) is -0.11% FS, PW 13.989 clocks.
 
 The view comparison outside CI, `make -j2 views`, reran the power bench at slow_cold and at tt with half
 the largest time step; doc/views.md records it.
 
-The CI run above took 1588 s of wall time on 8 cores, with 5230 CPU-s (87 minutes) in `make check`, nearly
-all of it ngspice, against a budget of 150 CPU minutes. The power bench, with its gate-level sequencer, is
-the longest single run at about 35 CPU minutes. The offset bench without mismatch at tt (commit fcae703), about
-2.1 co-simulated frames after its power-on time, took 55 CPU-s.
+The CI run above took 4138 s of wall time on 8 cores, with 9527 CPU-s (159 minutes) of user time in `make
+check`, nearly all of it ngspice. That is over the budget of 150 CPU minutes: the settling frame added about
+a frame to every whole-circuit run, and the power bench, with its gate-level sequencer, is the longest single
+run at about 68 CPU minutes. The power-on time of 70 us, which the settling frame's refresh now covers, is
+the first thing to shorten; signoff/pending lists the overrun.
 
 ## Set-up
 

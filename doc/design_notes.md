@@ -108,7 +108,7 @@ with Vod(15) - Vod(5) down to -1 mV in frame 6. The servo then settles about 1.5
 the sampled difference is zero), and the update accounts for only 0.1% of it; the rest lies in the
 charge the amplifier collects between the samples and is not traced yet.
 
-## PW flop misses comparator edges (open)
+## PW flop misses comparator edges
 With the sequencer at transistor level, ngspice crosses a comparator edge in one step of 40 to 60 ns
 (CMP goes from 0 to 1.77 V in one step and then rings between 1.78 and 1.82 V from step to step). The PW
 flop, clocked by CMP, then captures the wrong value: in the offset bench at tt with the servo above, a CMP
@@ -118,6 +118,12 @@ same deck gave one sound pulse, in frame 3 (14.06 clocks), a wrong one in frame 
 6; a run with a 10 fF shunt on every node missed frame 1 as well. The staggered PULSE edges cure only the
 CLK domain. These runs had the sequencer at transistor level in the offset bench; only the power bench now
 does, and its gate-level view is compared with the co-simulated one at -FS and +FS.
+
+After the calibration rework the power bench at tt again gave no gate-level pulse at +FS (frame 2), while the
+co-simulated view read 24.03 clocks. CMP carried only 10 fF of wire, so an edge moves about 20 fC, close to
+ngspice's default charge tolerance of 10 fC, which is the likely reason it was taken in one step. CMP now
+carries a 0.2 pF MIM capacitor in the top level, which slows its edges to a few ns; both edges are delayed
+alike, so PW does not move. The next power run gave one pulse in every frame of both views (doc/views.md).
 
 ## Calibration frame ran on settling biases
 With RSTN released 10 us after the supply ramp, the calibration frame started with VCM at 0.04 V, so its
@@ -165,13 +171,12 @@ each reset release. A vr that no bias kick reaches (or a hold referred to VSS), 
 reset and a stiffer VCM come next.
 
 The fourth attempt traced the run with the servo's nodes probed (the convert deck at tt, stopped after four
-frames) and found four causes, each in a note below; the first converting frame now starts within 0.5% of
+frames) and found four causes, each in a note below; the first converting frame now starts within 0.7% of
 I_S at every corner. The sampled difference Vod(15) - Vod(5) against the servo error showed that the calibration
 windows balanced 28 to 57% away from a converting frame's window: the plate rose inside the reset between
 windows, all 7.2 pC landed on INP, and the amplifier, slewing in unity feedback, had not recovered when the
-next window sampled (INP 0.81 V, INN 0.70 V at its first sample). With the four fixes the convert bench gives 0.49, 0.26 and 0.09% at tt in the first three converting
-frames, -0.38, 0.38 and -0.22% at slow_cold, and 0.08, -0.46 and -0.30% at fast_hot (the same deck with
-probes, five frames).
+next window sampled (INP 0.81 V, INN 0.70 V at its first sample). With the four fixes the convert bench in CI (commit 5034649) gives 0.12, 0.05 and 0.05% at tt in the first
+three converting frames, -0.64, 1.09 and -0.78% at slow_cold, and -0.13, -0.76 and -0.28% at fast_hot.
 
 ## Calibration windows unlike a converting window
 The calibration frame ran three 16-clock windows with the plate rising in the reset between them. Moving

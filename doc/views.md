@@ -2,26 +2,28 @@
 
 The power bench holds the converter twice, once with the sequencer's standard cells at transistor level and
 once with the same synthesized netlist co-simulated in Icarus, each on its own supply, clock and sensor.
-Frame 1 after the calibration frame converts -FS and frame 2 +FS. `make -j2 views` reruns the bench at
-slow_cold and at tt with the largest time step halved to 50 ns. The runs below were made on commit fcae703
-(2026-12-22) with the schematic of every block; the tt run at 100 ns is `signoff sim signoff/ingcap.toml power
---corner tt`, the one CI makes.
+After the settling and calibration frames, frame 1 converts -FS and frame 2 +FS. `make -j2 views` reruns
+the bench at slow_cold and at tt with the largest time step halved to 50 ns. The runs below were made on
+commit b3d38a8 (2026-12-23) with the schematic of every block; the tt run at 100 ns is `signoff sim
+signoff/ingcap.toml power --corner tt`, the run CI makes, and the other two are `make views`.
 
-| run | gate level, -FS | co-simulated, -FS | gate level, +FS | co-simulated, +FS | +FS difference |
+| run | gate level, -FS | co-simulated, -FS | gate level, +FS | co-simulated, +FS | largest difference |
 |---|---|---|---|---|---|
-| tt, 100 ns | no pulse | no pulse | 24.621 clocks | 24.657 clocks | 0.36% FS |
-| tt, 50 ns | no pulse | no pulse | 24.639 clocks | 24.663 clocks | 0.24% FS |
-| slow_cold, 100 ns | 14.886 clocks | 3.947 clocks | 24.040 clocks | 23.996 clocks | 0.44% FS |
+| tt, 100 ns | 3.951 clocks | 3.973 clocks | 23.999 clocks | 24.020 clocks | 0.22% FS |
+| tt, 50 ns | 3.964 clocks | 3.975 clocks | 24.000 clocks | 24.020 clocks | 0.20% FS |
+| slow_cold, 100 ns | 3.709 clocks | 3.742 clocks | 23.732 clocks | 23.756 clocks | 0.33% FS |
 
 The views do not agree within 0.2% FS yet, and the row view_agreement stands in signoff/pending.
 
-- At tt neither view gives a pulse at -FS in the first frame after calibration. The servo leaves I_S 13% low
-  there, so -FS reads about -0.29, and the comparator does not answer the short excursion. Both views agree
-  on this, because it is the analog part's doing.
-- Halving the time step moved the gate-level +FS reading by 0.018 clocks (0.18% FS) and the co-simulated
-  one by 0.006 clocks (0.06% FS). The spread of the co-simulated view, the tolerance's yardstick, is
-  therefore well inside 0.2% FS, while the gate-level view alone moves by nearly the whole tolerance.
-- At slow_cold the gate-level PW flop set early at -FS (14.886 clocks against 3.947). This is the miss
-  described in the design notes under "PW flop misses comparator edges": ngspice crosses a comparator edge
-  in one step of tens of ns, and the flop clocked by CMP captures the wrong value.
-- The power figure of the same runs is 9.52 uW at tt (both time steps) and 8.34 uW at slow_cold.
+- Both views now give one pulse in every frame. Before CMP carried 0.2 pF, the gate-level view gave no pulse
+  at +FS, because ngspice crossed a CMP edge in one step and a CMP-clocked flop captured a wrong value (design
+  notes, PW flop misses comparator edges).
+- The gate-level pulse is shorter at both ends of the range by about the same amount (0.022 and 0.021
+  clocks at tt, 0.033 and 0.023 at slow_cold), so the views differ by a width offset rather than by gain.
+  The servo has settled by then in both, so the offset is not the servo's. Its cause is not traced yet; the
+  gate-level sequencer's supply current on the shared VDD, which reaches the comparator at its crossings, is
+  the first suspect.
+- Halving the time step moved the gate-level readings by 0.013 clocks (0.13% FS) at -FS and 0.002 clocks at
+  +FS, and the co-simulated ones by 0.002 clocks or less. The co-simulated view, the tolerance's yardstick,
+  is therefore steady well inside 0.2% FS.
+- The power figure of the same runs is 9.31 uW at tt (both time steps) and 7.99 uW at slow_cold.
