@@ -16,11 +16,12 @@ signoff/ingcap.toml power --corner tt`, the run CI makes, and the other two are 
 The views do not agree within 0.2% FS yet, and the row view_agreement stands in signoff/pending.
 
 - Both views now give one pulse in every frame. Before CMP carried 0.2 pF, the gate-level view gave no pulse
-  at +FS, because ngspice crossed a CMP edge in one step and a CMP-clocked flop captured a wrong value (design
-  notes, PW flop misses comparator edges).
+  at +FS, the miss that the design notes (PW flop misses comparator edges) trace to ngspice crossing a CMP
+  edge in one step, so that a CMP-clocked flop captures a wrong value.
 - The gate-level pulse is shorter at both ends of the range by about the same amount (0.022 and 0.021
-  clocks at tt, 0.033 and 0.023 at slow_cold), so the views differ by a width offset rather than by gain.
-  The servo has settled by then in both, so the offset is not the servo's. Its cause is not traced yet; the
+  clocks at tt, 0.033 and 0.023 at slow_cold), so the views differ by a width offset rather than by gain,
+  which a servo difference would give. The servo current of the gate-level view is not recorded in this
+  bench. The offset's cause is not traced yet; the
   gate-level sequencer's supply current on the shared VDD, which reaches the comparator at its crossings, is
   the first suspect.
 - Halving the time step moved the gate-level readings by 0.013 clocks (0.13% FS) at -FS and 0.002 clocks at
