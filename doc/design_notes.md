@@ -230,3 +230,23 @@ its value (frame 3 at tt: 700 nA against 230 nA). A real parasitic does not step
 The parasitics' far plates now sit at 0.8 V in the bench sensor, so the step moves almost no charge, while
 every change of a sense node's voltage moves the same charge as into a grounded capacitor. The parasitic
 bench then read +FS within 0.13% FS of its 0 pF value at tt and fast_hot, with the servo within 0.4%.
+
+## Gate-level view placed CMP edges by the step size
+Case: in the power bench at tt the gate-level view's pulse was 0.022 clocks shorter than the co-simulated
+one at both -FS and +FS (CI run of 5034649). Probing that deck (own ngspice run, tt, 74 CPU minutes) showed
+the gate-level pw_f flop setting 40 ns before CMP crossed vdd/2 at -FS and 25 ns before at +FS, each inside
+one 27 to 29 ns step. With the gate-level view alone in a deck, ngspice crossed each CMP edge in one 100 ns
+step: -FS read 4.000 clocks and +FS gave no pulse. Cause: ngspice's step control does not see a CMP edge
+coming. The comparator alone, with its 0.2 pF load and a slow input ramp, had each edge taken in one 100 ns
+step and crossings up to 110 ns early against a 2 ns step run; trtol=1, reltol=1e-4 or an adc_bridge on CMP
+brought the step at the crossing to 3 to 10 ns, gear to 25 to 46 ns. The co-simulated view is not affected,
+because the adc_bridge at its CMP input cell places each crossing: it read 3.976 and 24.017 clocks at tt
+alone, 3.984 and 24.021 with a 50 ns step. Gear did not cure the gate-level view (3.939 and 24.041 clocks)
+and made a co-simulated run 1.77 times slower. Fix: not found yet. An adc_bridge on xdut.cmp in a
+gate-level-only deck still gave no +FS pulse in its one run; the view_agreement row stays pending.
+
+## Shorter power-on time left slow_cold unsettled
+Case: to save CPU, RSTN was released 29.4 us after the start of the supply ramp instead of 70 us. The
+startup bench then needed 5 frames at slow_cold (3 at tt and fast_hot), against 3 allowed. Cause: the
+biases settle about 50 to 65 us after the ramp, and at slow_cold the servo, already slow there, had not
+recovered from calibrating on moving biases by frame 3. Fix: the 70 us power-on time stays.
