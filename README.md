@@ -116,8 +116,8 @@ the largest time step; doc/views.md records it.
 The CI run above took 4138 s of wall time on 8 cores, with 9527 CPU-s (159 minutes) of user time in `make
 check`, nearly all of it ngspice. That is over the budget of 150 CPU minutes: the settling frame added about
 a frame to every whole-circuit run, and the power bench, with its gate-level sequencer, is the longest single
-run at about 68 CPU minutes. The power-on time of 70 us, which the settling frame's refresh now covers, is
-the first thing to shorten; signoff/pending lists the overrun.
+run at about 68 CPU minutes. A power-on time of 29.4 us was tried and failed startup at slow_cold
+(doc/design_notes.md), so 70 us stays; signoff/pending lists the overrun.
 
 ## Set-up
 
