@@ -10,7 +10,7 @@ SEQ_PORTS = VDD VSS CLK RSTN TEST CODE1 CODE0 CMP RST AZ S1P S2P S2N SRV SMP1 SM
 
 .PHONY: seq test check demo plot views views-slow-cold views-step
 
-seq: $(SEQ)/sequencer.spice $(SEQ)/sequencer_cosim $(SEQ)/ingcap_gates.spice
+seq: $(SEQ)/sequencer.spice $(SEQ)/sequencer_cosim
 
 $(SEQ)/sequencer.json $(SEQ)/sequencer.v &: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p $(SEQ)
@@ -31,15 +31,6 @@ $(SEQ)/sequencer_cosim: benches/include/sequencer_cosim.sv $(SEQ)/sequencer.v $(
 $(SEQ)/sequencer.spice: $(SEQ)/sequencer.json ingcap/netlist2spice.py
 	$(PYTHON) -m ingcap.netlist2spice $< $(KIT_SPICE) $@
 	grep -qx '.subckt sequencer $(SEQ_PORTS)' $@ || { echo "$@: ports not in the order $(SEQ_PORTS)"; rm -f $@; exit 1; }
-
-# The power bench holds both views, so the gate-level top and sequencer get their own names.
-$(SEQ)/ingcap_gates.spice: top/ingcap.spice $(SEQ)/sequencer.spice
-	{ echo '* Written by make from top/ingcap.spice and $(SEQ)/sequencer.spice: the top with its sequencer at gate level'; \
-	  sed -e 's/^\.subckt ingcap /.subckt ingcap_gates /' -e 's/^\.ends ingcap$$/.ends ingcap_gates/' \
-	      -e 's/ sequencer$$/ sequencer_gates/' top/ingcap.spice; \
-	  sed -e 's/^\.subckt sequencer /.subckt sequencer_gates /' -e 's/^\.ends sequencer$$/.ends sequencer_gates/' \
-	      $(SEQ)/sequencer.spice; } > $@
-	[ "$$(grep -c -e ingcap_gates -e sequencer_gates $@)" = 5 ] || { echo "$@: renaming missed a line"; rm -f $@; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -43,3 +43,28 @@ def test_frame_without_a_pulse_gives_no_difference(capsys):
     out = capsys.readouterr().out
     assert "view_difference_pct_fs" not in out
     assert "gates_frame1_pulses = 0" in out
+
+
+RUN = CASES / "run"
+
+
+def test_deck_text_writes_in_includes():
+    text = views.deck_text(RUN / "deck.sp", root=RUN)
+    assert "R2 mid 0 1k" in text
+    assert f"{RUN} stands for" in text
+    assert ".end\n" not in text and "* .include inc/a.spice" in text
+
+
+def test_runner_reads_the_gate_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text("* none\n")
+    (tmp_path / "header.spice").write_text("* none\n")
+    logs = views.simulate([RUN / "deck.sp"], tmp_path, "cells.spice", "header.spice", root=RUN)
+    found = views.figures(logs[0])
+    assert float(found["power_uw"]) == pytest.approx(5e5)
+
+
+def test_runner_fails_on_an_ngspice_error(tmp_path):
+    (tmp_path / "cells.spice").write_text("* none\n")
+    (tmp_path / "header.spice").write_text("* none\n")
+    with pytest.raises(pulse.MeasureError, match="bad"):
+        views.simulate([RUN / "deck.sp", RUN / "bad.sp"], tmp_path, "cells.spice", "header.spice", root=RUN)

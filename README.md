@@ -69,10 +69,11 @@ the kit's functional models through ngspice's d_cosim (benches/include/sequencer
 enters through a kit buffer and each output leaves through one, both at transistor level, so no bridge
 touches an analog node, and d_cosim delays every output by 100 ns, which moves all controls and both PW
 edges together. The bench clock reaches the logic through a kit buffer on VDD from time zero, and a run
-fails when any sequencer output is unknown once VDD passes 90%. The power bench holds every cell at
-transistor level and a second, co-simulated copy of the converter on its own supply; both convert -FS and
-+FS, and the row view_agreement asks for their readings to agree within 0.2% FS (not met yet). Every gate-level run fails when SYNC
-edges are not 64 clocks apart. RSTN is held low for 70 us from the start of the supply ramp, the power-on
+fails when any sequencer output is unknown once VDD passes 90%. The power bench runs two decks side by
+side on the same rig (benches/include/power_rig.spice): benches/power.sp with every cell at transistor
+level, which gives the power figure, and its co-simulated twin benches/power_cosim.sp. Both convert -FS
+and +FS, and the row view_agreement asks for their readings to agree within 0.2% FS. Every gate-level run
+fails when SYNC edges are not 64 clocks apart. RSTN is held low for 70 us from the start of the supply ramp, the power-on
 time the biases need.
 
 ## Results
@@ -100,7 +101,7 @@ clean clone of commit 5034649 (2026-12-23), at the corners named.
 | servo_update_charge | at most 0.3 fC | 0.082 | 0.208 | 0.090 | yes |
 | power | at most 15 uW | 9.31 | | | yes |
 | power_stretch | at most 8 uW | 9.31 | | | no (stretch) |
-| view_agreement | at most 0.2% FS | 0.22 | | | no |
+| view_agreement | at most 0.2% FS | 0.36 (own run of the split decks, doc/views.md) | | | no |
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
 benches for each frame (servo_equilibrium_pct is the last frame's). In the convert run it stays within
@@ -114,9 +115,12 @@ The view comparison outside CI, `make -j2 views`, reran the power bench at slow_
 the largest time step; doc/views.md records it.
 
 The CI run above took 4138 s of wall time on 8 cores, with 9527 CPU-s (159 minutes) of user time in `make
-check`, nearly all of it ngspice. That is over the budget of 150 CPU minutes: the settling frame added about
-a frame to every whole-circuit run, and the power bench, with its gate-level sequencer, is the longest single
-run at about 68 CPU minutes. A power-on time of 29.4 us was tried and failed startup at slow_cold
+check`, nearly all of it ngspice, over the budget of 150 CPU minutes. Its power deck held both views, took
+74 CPU minutes in an own run on a quiet machine, and in a later CI run (of 79b15c7) ran past its 90-minute
+time-out. The power bench now runs the gate-level deck and its co-simulated twin side by side, at reltol
+1e-4 (doc/design_notes.md); in own runs, four at once, they took 118 and 11 CPU minutes, where a
+co-simulated offset run took 236 CPU-s against 117 on a quiet machine. No CI run of the split decks is
+recorded here yet. A power-on time of 29.4 us was tried and failed startup at slow_cold
 (doc/design_notes.md), so 70 us stays; signoff/pending lists the overrun.
 
 ## Set-up

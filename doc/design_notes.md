@@ -242,11 +242,30 @@ step and crossings up to 110 ns early against a 2 ns step run; trtol=1, reltol=1
 brought the step at the crossing to 3 to 10 ns, gear to 25 to 46 ns. The co-simulated view is not affected,
 because the adc_bridge at its CMP input cell places each crossing: it read 3.976 and 24.017 clocks at tt
 alone, 3.984 and 24.021 with a 50 ns step. Gear did not cure the gate-level view (3.939 and 24.041 clocks)
-and made a co-simulated run 1.77 times slower. Fix: not found yet. An adc_bridge on xdut.cmp in a
-gate-level-only deck still gave no +FS pulse in its one run; the view_agreement row stays pending.
+and made a co-simulated run 1.77 times slower. An adc_bridge on xdut.cmp in a gate-level-only deck still
+gave no +FS pulse in its one run.
+
+A second look at the comparator alone (own ngspice runs, tt, 2 mV/us input ramp, 1 ns max-step run as
+reference) put the error in the comparator's own crossing rather than in the step across the edge: at
+reltol 1e-3 and a 100 ns step its output crossed 36 ns early rising and 12 ns early falling, and neither an
+adc_bridge nor a step-forcing element on CMP changed that. reltol 1e-4 brought both crossings within 2 ns
+of the reference at 3% more steps; trtol=1, vntol, chgtol and abstol did not. Fix, partial: both power
+decks now run at reltol 1e-4. The gate-level view then gives one pulse in every frame, and the
+co-simulated view moves by 0.0005 clocks when the step is halved, but the gate-level pulse is still 0.036
+and 0.028 clocks short at -FS and +FS (0.36% FS), so the row stays pending (doc/views.md). reltol 1e-4
+was not set for the other benches: it doubled the CPU time of a co-simulated offset run (475 against 236
+CPU-s) and moved its reading by 0.004 clocks.
 
 ## Shorter power-on time left slow_cold unsettled
 Case: to save CPU, RSTN was released 29.4 us after the start of the supply ramp instead of 70 us. The
 startup bench then needed 5 frames at slow_cold (3 at tt and fast_hot), against 3 allowed. Cause: the
 biases settle about 50 to 65 us after the ramp, and at slow_cold the servo, already slow there, had not
 recovered from calibrating on moving biases by frame 3. Fix: the 70 us power-on time stays.
+
+## Power bench ran past its time-out in CI
+Case: the CI run of 79b15c7 stopped the power bench after 90 minutes, so the power row had no figure and
+sign-off failed. Cause: one deck held both the gate-level and the co-simulated converter, so every step of
+the slower view was also taken by the faster one; the deck took 74 CPU minutes on a quiet machine, and CI
+ran it beside the other benches. Fix: the gate-level deck and its co-simulated twin are separate decks that
+the power bench's command runs side by side; the gate-level deck alone took 83 CPU minutes at reltol 1e-3
+and 118 at 1e-4 in own runs with four runs at once, where the deck with both views had taken 74 quiet.

@@ -1,30 +1,35 @@
 # Sequencer views compared
 
-The power bench holds the converter twice, once with the sequencer's standard cells at transistor level and
-once with the same synthesized netlist co-simulated in Icarus, each on its own supply, clock and sensor.
-After the settling and calibration frames, frame 1 converts -FS and frame 2 +FS. `make -j2 views` reruns
-the bench at slow_cold and at tt with the largest time step halved to 50 ns. The runs below were made on
-commit b3d38a8 (2026-12-23) with the schematic of every block; the tt run at 100 ns is `signoff sim
-signoff/ingcap.toml power --corner tt`, the run CI makes, and the other two are `make views`.
+The power bench runs two decks side by side on one rig (benches/include/power_rig.spice): benches/power.sp
+with the sequencer's standard cells at transistor level, and benches/power_cosim.sp with the same
+synthesized netlist co-simulated in Icarus. After the settling and calibration frames, frame 1 converts -FS
+and frame 2 +FS. `python3 -m ingcap.views` composes both decks on signoff's header and cells, runs them
+and compares the widths; `make -j2 views` reruns the bench at slow_cold and at tt with the largest time step
+halved to 50 ns.
 
-| run | gate level, -FS | co-simulated, -FS | gate level, +FS | co-simulated, +FS | largest difference |
+## Results
+
+The runs below are own ngspice runs of the decks that `ingcap.views` composes, at tt on signoff's tt
+header, with the schematic of every block (2026-12-23, on the sources of this commit but for the options
+named). The slow_cold and 50 ns runs of `make views` were not made with these decks yet.
+
+| decks | gate level, -FS | co-simulated, -FS | gate level, +FS | co-simulated, +FS | largest difference |
 |---|---|---|---|---|---|
-| tt, 100 ns | 3.951 clocks | 3.973 clocks | 23.999 clocks | 24.020 clocks | 0.22% FS |
-| tt, 50 ns | 3.964 clocks | 3.975 clocks | 24.000 clocks | 24.020 clocks | 0.20% FS |
-| slow_cold, 100 ns | 3.709 clocks | 3.742 clocks | 23.732 clocks | 23.756 clocks | 0.33% FS |
+| reltol 1e-3, 100 ns | 4.000 clocks | 3.976 clocks | no pulse | 24.017 clocks | none |
+| reltol 1e-4, 100 ns (the bench) | 3.943 clocks | 3.979 clocks | 23.988 clocks | 24.015 clocks | 0.36% FS |
+| reltol 1e-4, 50 ns | not run | 3.978 clocks | not run | 24.016 clocks | |
+| reltol 1e-4, 100 ns, clock edge in 5 steps of 0.4 ns | 3.943 clocks | | 23.970 clocks | | |
 
-The views do not agree within 0.2% FS yet, and the row view_agreement stands in signoff/pending.
+The views do not agree within 0.2% FS, and the row view_agreement stands in signoff/pending.
 
-- Both views now give one pulse in every frame. Before CMP carried 0.2 pF, the gate-level view gave no pulse
-  at +FS, the miss that the design notes (PW flop misses comparator edges) trace to ngspice crossing a CMP
-  edge in one step, so that a CMP-clocked flop captures a wrong value.
-- The gate-level pulse is shorter at both ends of the range by about the same amount (0.022 and 0.021
-  clocks at tt, 0.033 and 0.023 at slow_cold), so the views differ by a width offset rather than by gain,
-  which a servo difference would give. The servo current of the gate-level view is not recorded in this
-  bench. The offset's cause is not traced yet; the
-  gate-level sequencer's supply current on the shared VDD, which reaches the comparator at its crossings, is
-  the first suspect.
-- Halving the time step moved the gate-level readings by 0.013 clocks (0.13% FS) at -FS and 0.002 clocks at
-  +FS, and the co-simulated ones by 0.002 clocks or less. The co-simulated view, the tolerance's yardstick,
-  is therefore steady well inside 0.2% FS.
-- The power figure of the same runs is 9.31 uW at tt (both time steps) and 7.99 uW at slow_cold.
+- The co-simulated view is steady: halving the time step moved it by 0.0005 clocks (0.005% FS), and
+  tightening reltol from 1e-3 to 1e-4 by 0.003 clocks.
+- The gate-level view alone lost its +FS pulse at reltol 1e-3, the miss that the design notes trace to
+  ngspice's handling of CMP edges. At reltol 1e-4 it gives one pulse in every frame, 0.036 clocks short at
+  -FS and 0.028 at +FS, and a coarser clock edge moved its +FS reading by 0.018 clocks. Its error is an
+  offset of the width rather than a gain error, and its cause is not traced yet.
+- In the earlier deck that held both views on one time axis (CI run of 5034649), the gate-level view read
+  3.951 and 23.999 clocks against 3.973 and 24.020, 0.22% FS.
+- Power over frame 1 of the gate-level deck: 9.31 uW at reltol 1e-3 and 1e-4.
+- CPU on this machine with four runs at once: gate-level deck 83 CPU minutes at reltol 1e-3 and 118 at 1e-4,
+  co-simulated deck 8 and 11.
