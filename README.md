@@ -31,7 +31,7 @@ hysteresis cancel.
 | testbank | cells/testbank.spice | 2 x 15 cap_mim_m3_1 units of 166.7 fF, codes 00 to 11 |
 | biasgen | cells/biasgen.spice | bias mirrors from the 100 nA IBIAS, cascode gates, V_CM |
 | sequencer | rtl/sequencer.sv | frame counter, calibration frames, PW flops; synthesized to sky130_fd_sc_hd |
-| top | top/ingcap.spice | the converter with estimated wire loads |
+| top | top/ingcap.spice | the converter with the sequencer's kit input and output cells and estimated wire loads |
 
 ## Ports
 
@@ -66,8 +66,8 @@ and each servo update is made during a reset.
 
 Every whole-circuit bench but power co-simulates the sequencer: its synthesized netlist runs in Icarus on
 the kit's functional models through ngspice's d_cosim (benches/include/sequencer_cosim.spice). Each input
-enters through a kit buffer and each output leaves through one, both at transistor level, so no bridge
-touches an analog node, and d_cosim delays every output by 100 ns, which moves all controls and both PW
+enters through a kit buffer and each output leaves through one, both in the top at transistor level and so
+the same for both views, and no bridge touches an analog node, and d_cosim delays every output by 100 ns, which moves all controls and both PW
 edges together. The bench clock reaches the logic through a kit buffer on VDD from time zero, and a run
 fails when any sequencer output is unknown once VDD passes 90%. The power bench runs two decks side by
 side on the same rig (benches/include/power_rig.spice): benches/power.sp with every cell at transistor

@@ -20,7 +20,12 @@ named). The slow_cold and 50 ns runs of `make views` were not made with these de
 | reltol 1e-4, 50 ns | not run | 3.978 clocks | not run | 24.016 clocks | |
 | reltol 1e-4, 100 ns, clock edge in 5 steps of 0.4 ns | 3.943 clocks | | 23.970 clocks | | |
 
-The views do not agree within 0.2% FS, and the row view_agreement stands in signoff/pending.
+The views did not agree within 0.2% FS in these runs. In them the gate-level sequencer drove the switch
+gates, the plate drivers and PW from its flops' outputs (drive strength 1), and took CMP straight into its
+flops, while the co-simulated one met kit buffers (buf_1 and buf_2) on every pin. The buffers now sit in the
+top for both views, which left the co-simulated view unchanged (`make demo`: 13.989 clocks before and
+after). No gate-level run with the buffers is recorded here yet, so the row view_agreement stays in
+signoff/pending until CI measures it.
 
 - The co-simulated view is steady: halving the time step moved it by 0.0005 clocks (0.005% FS), and
   tightening reltol from 1e-3 to 1e-4 by 0.003 clocks.
