@@ -6,9 +6,8 @@
 * The largest time step stays at or below the co-simulated outputs' 100 ns delay.
 .param step_max=100n
 .csparam tmax={step_max}
-* Tighten reltol: at 1e-3 the comparator's crossings came up to 36 ns early, and the gate-level view lost
-* its +FS pulse.
-.option reltol=1e-4
+* Keep reltol at 1e-3, though the comparator's crossings come up to 36 ns early there: at 1e-4 the
+* gate-level deck ran past CI's time (doc/design_notes.md).
 
 VRATIO RATIO 0 PWL(0 -0.25 {tstep+tframe} -0.25 {tstep+tframe+10n} 0.25)
 VCPAR CPAR 0 5

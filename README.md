@@ -101,7 +101,7 @@ clean clone of commit 5034649 (2026-12-23), at the corners named.
 | servo_update_charge | at most 0.3 fC | 0.082 | 0.208 | 0.090 | yes |
 | power | at most 15 uW | 9.31 | | | yes |
 | power_stretch | at most 8 uW | 9.31 | | | no (stretch) |
-| view_agreement | at most 0.2% FS | 0.36 (own run of the split decks, doc/views.md) | | | no |
+| view_agreement | at most 0.2% FS | 0.36 (own run of the split decks at reltol 1e-4, doc/views.md) | | | no |
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
 benches for each frame (servo_equilibrium_pct is the last frame's). In the convert run it stays within
@@ -117,10 +117,11 @@ the largest time step; doc/views.md records it.
 The CI run above took 4138 s of wall time on 8 cores, with 9527 CPU-s (159 minutes) of user time in `make
 check`, nearly all of it ngspice, over the budget of 150 CPU minutes. Its power deck held both views, took
 74 CPU minutes in an own run on a quiet machine, and in a later CI run (of 79b15c7) ran past its 90-minute
-time-out. The power bench now runs the gate-level deck and its co-simulated twin side by side, at reltol
-1e-4 (doc/design_notes.md); in own runs, four at once, they took 118 and 11 CPU minutes, where a
-co-simulated offset run took 236 CPU-s against 117 on a quiet machine. No CI run of the split decks is
-recorded here yet. A power-on time of 29.4 us was tried and failed startup at slow_cold
+time-out. The power bench now runs the gate-level deck and its co-simulated twin side by side at reltol 1e-3;
+in own runs, four at once, they took 83 and 8 CPU minutes, where a co-simulated offset run took 236 CPU-s
+against 117 on a quiet machine. At reltol 1e-4 the gate-level deck ran past its 110-minute time-out in
+`.ci/run` on a clean clone of 726c8d0 (make check 16983 CPU-s of user time, 6603 s wall), so no CI run of the
+split decks has finished yet. A power-on time of 29.4 us was tried and failed startup at slow_cold
 (doc/design_notes.md), so 70 us stays; signoff/pending lists the overrun.
 
 ## Set-up

@@ -249,12 +249,13 @@ A second look at the comparator alone (own ngspice runs, tt, 2 mV/us input ramp,
 reference) put the error in the comparator's own crossing rather than in the step across the edge: at
 reltol 1e-3 and a 100 ns step its output crossed 36 ns early rising and 12 ns early falling, and neither an
 adc_bridge nor a step-forcing element on CMP changed that. reltol 1e-4 brought both crossings within 2 ns
-of the reference at 3% more steps; trtol=1, vntol, chgtol and abstol did not. Fix, partial: both power
-decks now run at reltol 1e-4. The gate-level view then gives one pulse in every frame, and the
-co-simulated view moves by 0.0005 clocks when the step is halved, but the gate-level pulse is still 0.036
-and 0.028 clocks short at -FS and +FS (0.36% FS), so the row stays pending (doc/views.md). reltol 1e-4
-was not set for the other benches: it doubled the CPU time of a co-simulated offset run (475 against 236
-CPU-s) and moved its reading by 0.004 clocks.
+of the reference at 3% more steps; trtol=1, vntol, chgtol and abstol did not. At reltol 1e-4 the
+gate-level view gave one pulse in every frame and the co-simulated view moved by 0.0005 clocks when the
+step was halved, but the gate-level pulse was still 0.036 and 0.028 clocks short at -FS and +FS (0.36% FS,
+doc/views.md). reltol 1e-4 doubled the CPU time of a co-simulated offset run (475 against 236 CPU-s) and
+moved its reading by 0.004 clocks, and the gate-level power deck at 1e-4 ran past its 110-minute time-out
+in a clean-clone CI run (next note). Fix: not found yet; the power decks run at reltol 1e-3 and the row
+stays pending.
 
 ## Shorter power-on time left slow_cold unsettled
 Case: to save CPU, RSTN was released 29.4 us after the start of the supply ramp instead of 70 us. The
@@ -267,5 +268,7 @@ Case: the CI run of 79b15c7 stopped the power bench after 90 minutes, so the pow
 sign-off failed. Cause: one deck held both the gate-level and the co-simulated converter, so every step of
 the slower view was also taken by the faster one; the deck took 74 CPU minutes on a quiet machine, and CI
 ran it beside the other benches. Fix: the gate-level deck and its co-simulated twin are separate decks that
-the power bench's command runs side by side; the gate-level deck alone took 83 CPU minutes at reltol 1e-3
-and 118 at 1e-4 in own runs with four runs at once, where the deck with both views had taken 74 quiet.
+the power bench's command runs side by side, at reltol 1e-3. In own runs with four at once the gate-level
+deck took 83 CPU minutes at reltol 1e-3 and 118 at 1e-4; at 1e-4 it also ran past the bench's 110-minute
+time-out in `.ci/run` on a clean clone of 726c8d0, so reltol 1e-4 left the power decks. No CI run of the
+decks at 1e-3 is recorded yet.

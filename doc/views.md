@@ -15,8 +15,8 @@ named). The slow_cold and 50 ns runs of `make views` were not made with these de
 
 | decks | gate level, -FS | co-simulated, -FS | gate level, +FS | co-simulated, +FS | largest difference |
 |---|---|---|---|---|---|
-| reltol 1e-3, 100 ns | 4.000 clocks | 3.976 clocks | no pulse | 24.017 clocks | none |
-| reltol 1e-4, 100 ns (the bench) | 3.943 clocks | 3.979 clocks | 23.988 clocks | 24.015 clocks | 0.36% FS |
+| reltol 1e-3, 100 ns (the bench) | 4.000 clocks | 3.976 clocks | no pulse | 24.017 clocks | none |
+| reltol 1e-4, 100 ns | 3.943 clocks | 3.979 clocks | 23.988 clocks | 24.015 clocks | 0.36% FS |
 | reltol 1e-4, 50 ns | not run | 3.978 clocks | not run | 24.016 clocks | |
 | reltol 1e-4, 100 ns, clock edge in 5 steps of 0.4 ns | 3.943 clocks | | 23.970 clocks | | |
 
@@ -24,8 +24,10 @@ The views did not agree within 0.2% FS in these runs. In them the gate-level seq
 gates, the plate drivers and PW from its flops' outputs (drive strength 1), and took CMP straight into its
 flops, while the co-simulated one met kit buffers (buf_1 and buf_2) on every pin. The buffers now sit in the
 top for both views, which left the co-simulated view unchanged (`make demo`: 13.989 clocks before and
-after). No gate-level run with the buffers is recorded here yet, so the row view_agreement stays in
-signoff/pending until CI measures it.
+after). No gate-level run with the buffers is recorded here yet: the one made, at reltol 1e-4 in `.ci/run` on a
+clean clone of 726c8d0, ran past the bench's 110-minute time-out, and its co-simulated twin read 3.979 and
+24.015 clocks as before. The bench now runs at reltol 1e-3, where the gate-level view without the buffers
+lost its +FS pulse, and the row view_agreement stays in signoff/pending.
 
 - The co-simulated view is steady: halving the time step moved it by 0.0005 clocks (0.005% FS), and
   tightening reltol from 1e-3 to 1e-4 by 0.003 clocks.
