@@ -10,8 +10,9 @@ halved to 50 ns.
 ## Results
 
 The runs below are own ngspice runs of the decks that `ingcap.views` composes, at tt on signoff's tt
-header, with the schematic of every block (2026-12-23, on the sources of this commit but for the options
-named). The slow_cold and 50 ns runs of `make views` were not made with these decks yet.
+header, with the schematic of every block (2026-12-23, on the sources of commit 8e15aa3, before the sequencer's
+cells moved into the top, with the options named). The slow_cold and 50 ns runs of `make views` were not
+made with these decks yet.
 
 | decks | gate level, -FS | co-simulated, -FS | gate level, +FS | co-simulated, +FS | largest difference |
 |---|---|---|---|---|---|
