@@ -10,7 +10,7 @@ SEQ_PORTS = VDD VSS CLK RSTN TEST CODE1 CODE0 CMP RST AZ S1P S2P S2N SRV SMP1 SM
 
 .PHONY: seq test check demo plot views views-slow-cold views-step
 
-seq: $(SEQ)/sequencer.spice $(SEQ)/sequencer_cosim
+seq: $(SEQ)/sequencer.spice $(SEQ)/sequencer_gates.spice $(SEQ)/sequencer_cosim
 
 $(SEQ)/sequencer.json $(SEQ)/sequencer.v &: rtl/sequencer.sv rtl/synth.tcl
 	mkdir -p $(SEQ)
@@ -32,6 +32,13 @@ $(SEQ)/sequencer.spice: $(SEQ)/sequencer.json ingcap/netlist2spice.py
 	$(PYTHON) -m ingcap.netlist2spice $< $(KIT_SPICE) $@
 	grep -qx '.subckt sequencer $(SEQ_PORTS)' $@ || { echo "$@: ports not in the order $(SEQ_PORTS)"; rm -f $@; exit 1; }
 
+# TRANSISTOR VIEW OF THE LOGIC BENCH
+# Rename the subcircuit, which shares its name with the co-simulated view in the same deck.
+$(SEQ)/sequencer_gates.spice: $(SEQ)/sequencer.spice
+	sed -e 's/^\.subckt sequencer /.subckt sequencer_gates /' -e 's/^\.ends sequencer$$/.ends sequencer_gates/' $< > $@
+	grep -qx '.subckt sequencer_gates $(SEQ_PORTS)' $@ && grep -qx '.ends sequencer_gates' $@ \
+	  || { echo "$@: subcircuit not renamed"; rm -f $@; exit 1; }
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -52,8 +59,8 @@ plot: demo
 	$(PYTHON) -m scripts.plot_conversion $(DEMO_RUN)/offset.txt doc/conversion.png
 
 # VIEW COMPARISON OUTSIDE CI
-# The power bench at slow_cold, and at tt with half the largest time step to size the tolerance.
-# Run with make -j2 views; doc/views.md records the results.
+# The power bench, which holds the logic bench, at slow_cold, and at tt with half the largest time step.
+# Run with make views, each run on two cores; doc/views.md records the results.
 views: views-slow-cold views-step
 
 views-slow-cold: seq

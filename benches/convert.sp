@@ -5,10 +5,10 @@
 .include benches/include/sensor.spice
 
 * Frame k starts at tf0 + k frames; the input steps at clock 62 of the frame before, while the
-* sense nodes float with the plate still. Frame 6 converts -FS, so the run ends at clock 50, after
-* its PW fall at 47.
+* sense nodes float with the plate still. Frame 7 converts r = -0.4, below the range where the
+* comparator rises in B, so its one clock of PW ends at clock 46.5 and the run at clock 48.
 .param tstep={tf0+62*tclk}
-.csparam tstop={tf0+6*tframe+50*tclk}
+.csparam tstop={tf0+7*tframe+48*tclk}
 
 XH VDD IBIAS supply
 XC VDD CLK clock
@@ -24,7 +24,8 @@ VRATIO RATIO 0 PWL(0 -0.125 {tstep+tframe} -0.125 {tstep+tframe+10n} 0
 + {tstep+2*tframe} 0 {tstep+2*tframe+10n} 0.125
 + {tstep+3*tframe} 0.125 {tstep+3*tframe+10n} 0.25
 + {tstep+4*tframe} 0.25 {tstep+4*tframe+10n} 0.32
-+ {tstep+5*tframe} 0.32 {tstep+5*tframe+10n} -0.25)
++ {tstep+5*tframe} 0.32 {tstep+5*tframe+10n} -0.25
++ {tstep+6*tframe} -0.25 {tstep+6*tframe+10n} -0.4)
 
 .control
 set num_threads=1

@@ -1,29 +1,32 @@
-* ingcap supply power, test off, sequencer at gate level
+* ingcap supply power over a converting frame at r = 0, test off, sequencer co-simulated
 .include top/ingcap.spice
-.include build/seq/sequencer.spice
+.include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
-.include benches/include/power_rig.spice
+
+* The settling and calibration frames, then one converting frame (frame 1); the run stops a third of a
+* clock after the next frame start, past the co-simulated SYNC rise.
+.csparam tstop={tf0+2*tframe+0.3*tclk}
+* The largest time step stays at or below the co-simulated outputs' 100 ns delay.
+.param step_max=100n
+.csparam tmax={step_max}
+
+XH VDD IBIAS supply
+XC VDD CLK clock
+XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
+XS PLATE SNS1 SNS2 RATIO CPAR sensor
+VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
+RRSTN rst RSTN 1k
+RTEST TEST 0 10k
+RCODE1 CODE1 0 10k
+RCODE0 CODE0 0 10k
+VRATIO RATIO 0 0
+VCPAR CPAR 0 5
 
 .control
 set num_threads=1
-save v(PW) v(SYNC) v(VDD) i(v.xh.vsup)
+save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) i(v.xh.vsup)
 tran 100n $&tstop 0 $&tmax
-let sync_mid = v(SYNC) - v(VDD)/2
-let supply_power = -v(VDD)*i(v.xh.vsup)
-let tbegin = -1
-let tend = -1
-meas tran tbegin when sync_mid=0 rise=2
-meas tran tend when sync_mid=0 rise=3
-if tbegin < 0 or tend < 0
-  echo "power: no whole frame 1 in the gate-level run"
-  quit 1
-end
-meas tran pavg avg supply_power from=$&tbegin to=$&tend
-let power_uw = pavg*1e6
-let frame_us = (tend-tbegin)*1e6
-echo "power_uw = $&power_uw"
-echo "frame_us = $&frame_us"
-wrdata power_gates.txt v(PW) v(SYNC)
+wrdata power.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) i(v.xh.vsup)
 .endc
 .end

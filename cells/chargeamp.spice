@@ -61,9 +61,9 @@ XCC7 INN PLATEB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF unit
 XCC8 INN PLATEB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF unit
 
 * RESET SWITCHES
-XSPN OUTN RST INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ lvt for overdrive at 1.62 V
+XSPN OUTN RST INP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt, w=4: at 1.62 V, 0 C a 0.5 um switch left 2 mV of the reset unsettled
 XSPP OUTN rstb INP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, as the sense switches
-XSNN OUTP RST INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ as XSPN
+XSNN OUTP RST INN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XSPN
 XSNP OUTP rstb INN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSPP
 
 * COMMON-MODE SENSE

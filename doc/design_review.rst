@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second reading of the plan against the specification added case 11. The changes after the first build (the
-co-simulated sequencer, the servo update judged as charge and the drawn amplifier's own configuration) had
-the same review, which gave cases 12 to 16. The settling frame and the new calibration windows had it too,
-with a hand trace of the frame kinds and a short Icarus run that asserted RSTN and toggled TEST and CODE at
-random, and gave cases 17 to 20. Each finding below names the failing case, its severity, the fix
-taken and the bench that covers it. Where a covering bench's row is still unmet, signoff/pending says so.
+The changes after the first build (the co-simulated sequencer, the servo update judged as charge and the drawn
+amplifier's own configuration) and after the converting first cut (the logic bench, the comparator's own
+auto-zero, the noise terms and the servo's update rule) had the same review. Numbers 1 to 20 are the
+findings of those reviews as the ingcap design review numbers them. P1 to P5 came from the project's own
+readings: a second reading of the plan against the specification gave P1, and a hand trace of the
+settling frame and the new calibration windows, with a short Icarus run that asserted RSTN and toggled TEST
+and CODE at random, gave P2 to P5. Each finding below names the failing case, its severity, the fix taken
+and the bench that covers it. Where a covering bench's row is still unmet, signoff/pending says so.
 
 .. list-table::
    :header-rows: 1
@@ -79,14 +81,14 @@ taken and the bench that covers it. Where a covering bench's row is still unmet,
      - budget
      - Moved to the self-test and function budget.
      - selftest and convert benches
-   * - 11
+   * - P1
      - The noise bench added only the amplifier and the held current. Reset sampling, ramp current and
        comparator noise changed no figure, so 1.8 fF and 0.6 fF read 1.90 fF while the converter has 2.14 fF.
      - noise row could pass falsely
      - The noise figure is the root sum of squares of all five budget terms, each from its own .noise run and
        referred to fF of C1 - C2.
      - noise bench, which prints each term
-   * - 12
+   * - 11
      - A servo sample capacitor whose plates float across the plate edge also delivers its floating plate's
        parasitic times the 1 V jump seen there, 2 to 5 fC per update against about 1 fC for 1% of I_S, so
        I_S settles 2 to 5% off and codes 00 and 11 and +FS move 2 to 5% FS.
@@ -94,34 +96,35 @@ taken and the bench that covers it. Where a covering bench's row is still unmet,
      - The update is judged as charge, below 0.3 fC per window besides the sampled difference. Floating top
        plates go to the hold integrator's input and bottom plates to vr.
      - block_rampgen bench (update charge per window); convert and parasitic benches (servo equilibrium error)
-   * - 13
+   * - 12
      - A phase margin fitted to a closed-loop response of the extracted amplifier contains the feedforward
        zero of C_F and reads 35 to 63 degrees for a loop that has 87.
      - blocks the drawn cell's stability rows
      - The drawn cell brings its loop breaks out as pin pairs, joined in the top level, and its bench uses
        Tian's method between them.
      - the drawn cell's stability bench (not built yet, listed in signoff/pending)
-   * - 14
+   * - 13
      - Comparing the two sequencer views at r = 0 hides a servo difference, because PW(0) is 14 T whatever
        the ramp current is.
      - hides a view difference
-     - The views are compared at r = -1/4 and +1/4, within 0.2% FS, and every gate-level run fails when SYNC
-       edges are not 64 clocks apart.
-     - power bench at tt (row view_agreement); make views at slow_cold and at half the time step
-   * - 15
+     - The views are compared edge by edge in the logic bench, which drives both with one CMP: every output
+       edge within 20 ns and every PW width within 10 ns, so a view difference in any control shows at any
+       r. The transistor-view run fails when SYNC edges are not 64 clocks apart.
+     - logic bench in the power bench at tt (rows view_edges and view_pw); make views at slow_cold
+   * - 14
      - About 145 whole-circuit frames with the sequencer at transistor level need 190 to 215 CPU minutes.
      - CI time
-     - Every whole-circuit bench but power co-simulates the sequencer, and every run stops after the last PW
-       edge it needs.
+     - Every whole-circuit bench co-simulates the sequencer, whose transistor view runs only in the logic
+       bench, and every run stops after the last PW edge it needs.
      - CPU time printed by .ci/run
-   * - 16
+   * - 15
      - In co-simulation the flops stay unknown until the first clock edge at 15 us, while in silicon the
        asynchronous reset acts from about 0.6 V of supply.
      - start-up and every first frame
      - The bench clock runs from time zero through a kit buffer on VDD, and a co-simulated run fails when any
        sequencer output is unknown once VDD passes 90%.
      - every co-simulated whole-circuit run
-   * - 17
+   * - P2
      - With a settling frame before calibration, the start-up row (at most 3 frames) is met only if the first
        converting frame is already within 1% FS of its settled width, that is the servo within about 1% after
        three windows.
@@ -130,7 +133,7 @@ taken and the bench that covers it. Where a covering bench's row is still unmet,
        standard-Vt PMOS on the summing nodes and a stiffer vr, so the first converting frame starts within
        0.7% of I_S (convert bench, every corner).
      - startup bench (settle_frames counts the settling frame); convert bench (servo error per frame)
-   * - 18
+   * - P3
      - TEST changing inside the setup window of the frame-start edge can load the bank state and the frame
        kind from different samples, so a frame converts with the bank switched and no calibration.
      - wrong self-test reading
@@ -138,16 +141,49 @@ taken and the bench that covers it. Where a covering bench's row is still unmet,
        frame-start sample.
      - selftest bench, which runs the synchronised path (TEST and CODE change two clocks ahead); the
        setup race itself is not simulated
-   * - 19
+   * - P4
      - The comparator's auto-zero at clocks 16 and 17 falls inside the first calibration window, between its
        samples, and loads and kicks the outputs as a converting window never sees.
      - calibration offset
      - Auto-zero only in converting frames.
      - convert bench (servo error per frame)
-   * - 20
+   * - P5
      - The bank's bottom plates switch on the frame-start edge, on which the sense nodes that floated through
        phase C reconnect; if the bank edge wins, a floating sense node jumps about 1.3 V.
      - junction forward bias
      - The bank state is loaded half a clock into the frame, when every frame kind is in reset with both sense
        nodes on INP.
      - selftest bench, which runs the new timing; the edge race itself is not simulated
+   * - 16
+     - An input swap behind the comparator's coupling capacitors at the start of C shares charge between
+       the floating first-stage gates at the triangle's peak, so PW reads 0.35 to 2.1 T short.
+     - function, self-test and nonlinearity
+     - No swap. The comparator's first stage is auto-zeroed with its gates on its own outputs, so the
+       coupling capacitors store its offset.
+     - block_comparator bench (row comparator_offset, 20 mismatch samples); offset and function rows
+   * - 17
+     - An update gain g as low as 0.3 leaves 5.9 to 14.7% of servo error after the four updates before the
+       first converting ramp, and the held gate is preset only at RSTN.
+     - self-test code 11 and start-up
+     - g between 0.6 and 0.9 at every corner; the preset at every TEST edge is not built yet and is listed
+       in signoff/pending.
+     - block_rampgen bench (loop gain per window at each corner); selftest and startup benches
+   * - 18
+     - With a swap at clock 45.0 a frame at r = -0.4 sets PW after the swap and reads near midscale; with no
+       swap it gives no pulse at all.
+     - a strong negative input reads near midscale or not at all
+     - No swap. A frame whose PW never set in B gives one clock of PW from the end of B, which reads beyond
+       -FS.
+     - convert bench, frame at r = -0.4 (rows single_pulse and overrange_clip)
+   * - 19
+     - The bias chain's noise reaches the held gate through vr in a converting frame too, so a hold-state
+       bench alone reads about 4.7 fF, and five shares of 0.9 fF exceed 2 fF.
+     - noise row
+     - Ramp term taken with the gate as in a converting frame and a DC-only hold path; circuit change in the
+       ramp generator and the bias generator; shares 1.0, 0.6, 0.9, 0.9 and 0.7 fF.
+     - noise bench, each term with its main contributors (doc/noise.md)
+   * - 20
+     - A logic bench of five converting frames costs 35 to 47 CPU minutes.
+     - CI time
+     - The logic bench runs the settling, calibration and one converting frame and stops at the frame's end.
+     - power bench (which runs the logic bench); CPU time printed by .ci/run

@@ -23,35 +23,42 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file of len(names) vectors on one time axis."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+def numeric_rows(path, lines, width, first=1):
+    """Rows of `width` numbers from the text lines of `path`, finite, at least two, time never going back.
+
+    Returns the rows and a mask that drops each row whose time repeats the one before."""
     rows = []
-    with path.open() as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * len(names):
-                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    for number, line in enumerate(lines, first):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes back")
+    return data, np.concatenate(([True], step > 0))
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors on one time axis."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open() as handle:
+        data, keep = numeric_rows(path, handle, 2 * len(names))
     time = data[:, 0]
     if not np.all(data[:, 0::2] == time[:, None]):
         raise MeasureError(f"{path}: vectors are on different time axes")
-    step = np.diff(time)
-    if np.any(step < 0):
-        raise MeasureError(f"{path}: time goes back")
-    keep = np.concatenate(([True], step > 0))
     return time[keep], {name: data[keep, 2 * index + 1] for index, name in enumerate(names)}
 
 
@@ -117,7 +124,8 @@ def servo(time, vectors, begin, clock, csum):
 
 
 def check_known(time, vectors, vdd):
-    """Fail when the co-simulated sequencer still has an unknown output once the supply is up."""
+    """Index of the first sample with the supply up; fail when the co-simulated sequencer still has an
+    unknown output from there."""
     up = np.nonzero(vectors["vdd"] >= SUPPLY_UP * vdd)[0]
     if not len(up):
         raise MeasureError(f"the supply never reaches {SUPPLY_UP:.0%} of {vdd} V")
@@ -125,6 +133,7 @@ def check_known(time, vectors, vdd):
     if np.any(late):
         at = time[up[0] + np.argmax(late)]
         raise MeasureError(f"a sequencer output is unknown at {at * 1e6:.3f} us, after the supply reached {SUPPLY_UP:.0%}")
+    return up[0]
 
 
 def measure(path, vdd, frames, columns=("pw", "sync"), split=(), csum=None):
@@ -176,6 +185,14 @@ def worst(values):
     return max(values, key=abs)
 
 
+def clipped(width_clocks, ratio):
+    """True when an over-range frame's width reads beyond full scale on the side of its input."""
+    if not np.isfinite(width_clocks):
+        return False
+    reading = ratio_from_width(width_clocks)
+    return reading >= FULL_SCALE if ratio > 0 else reading <= -FULL_SCALE
+
+
 def need_width(records, key):
     width = records[key]["width"]
     if not np.isfinite(width):
@@ -204,6 +221,12 @@ def figures(kind, records, expect):
                   for key in in_range]
         lines.append(f"worst_error_pct_fs = {abs(worst(errors)):.4f}")
         lines.append(f"pulse_count_errors = {sum(1 for key in expect if records[key]['count'] != 1)}")
+        zero = [key for key in in_range if expect[key] == 0.0]
+        if zero:
+            lines.append(f"zero_error_pct_fs = {abs(error_pct_fs(need_width(records, zero[0]), 0.0)):.4f}")
+        # An over-range frame must read beyond full scale on its own side.
+        beyond = [key for key in expect if abs(expect[key]) > FULL_SCALE + 1e-9]
+        lines.append(f"clip_errors = {sum(1 for key in beyond if not clipped(records[key]['width'], expect[key]))}")
     elif kind == "linearity":
         by_ratio = {ratio: need_width(records, key) for key, ratio in expect.items()}
         if not all(ratio in by_ratio for ratio in (-FULL_SCALE, 0.0, FULL_SCALE)):

@@ -1,4 +1,4 @@
-"""Pulse widths of the power bench's two sequencer views, and their difference in % FS."""
+"""The power bench: the co-simulated whole circuit and the logic bench, run side by side."""
 
 import argparse
 import os
@@ -9,15 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from ingcap import pulse
+from ingcap import logic, pulse
 
-GATES = ("power_gates.txt", ("pw", "sync"))
-COSIM = ("power_cosim.txt", ("pw", "sync", "vdd", "unknown"))
-
+WHOLE = ("power.txt", ("pw", "sync", "vdd", "unknown", "isup"))
+LOGIC = "logic.txt"
+DECKS = ("benches/power.sp", "benches/logic.sp")
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
-FIGURE = re.compile(r"^(power_uw|frame_us) = (\S+)$")
 
 
 def deck_text(path, root=ROOT):
@@ -41,7 +40,9 @@ def compose(deck, netlist, header, root=ROOT):
 
 
 def simulate(decks, folder, netlist, header, root=ROOT):
-    """Run the decks side by side in the folder; fail when any ngspice run fails or prints an error."""
+    """Run the decks side by side in the folder; fail when any ngspice run fails or prints an error.
+
+    Returns the CPU seconds of each run by the deck's name."""
     folder = Path(folder)
     runs = []
     for deck in decks:
@@ -50,76 +51,64 @@ def simulate(decks, folder, netlist, header, root=ROOT):
         log = open(folder / f"{name}.log", "w")
         runs.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                                  stdout=log, stderr=subprocess.STDOUT)))
-    failures = []
+    failures, seconds = [], {}
     for name, log, process in runs:
-        code = process.wait()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
         log.close()
+        seconds[name] = usage.ru_utime + usage.ru_stime
         errors = [line for line in (folder / f"{name}.log").read_text().splitlines()
                   if line.lstrip().lower().startswith("error")]
         if code != 0 or errors:
             failures.append(f"{name}: exit {code}" + (f", {errors[0].strip()}" if errors else ""))
     if failures:
         raise pulse.MeasureError("; ".join(failures))
-    return [folder / f"{Path(deck).stem}.log" for deck in decks]
+    return seconds
 
 
-def figures(log):
-    found = dict(match.groups() for match in map(FIGURE.match, Path(log).read_text().splitlines()) if match)
-    if set(found) != {"power_uw", "frame_us"}:
-        raise pulse.MeasureError(f"{log}: no power_uw and frame_us")
-    return found
-
-
-def compare(folder, vdd, expect):
-    """Records of both views, and the largest difference of their errors in % FS, or None when a frame of
-    either view has other than one pulse."""
-    folder = Path(folder)
-    views = {}
-    for name, (file, columns) in (("gates", GATES), ("cosim", COSIM)):
-        views[name], _ = pulse.measure(folder / file, vdd, expect, columns)
-    differences = []
-    for key, ratio in expect.items():
-        widths = [views[name][key]["width"] for name in ("gates", "cosim")]
-        if not all(np.isfinite(widths)):
-            return views, None
-        errors = [pulse.error_pct_fs(width, ratio) for width in widths]
-        differences.append(errors[1] - errors[0])
-    return views, pulse.worst(differences)
+def whole_circuit(path, vdd, clock=logic.CLOCK):
+    """Supply power in uW over the converting frame (the second SYNC rise to the third), and that frame's PW in clocks."""
+    time, vectors = pulse.read_wrdata(path, WHOLE[1])
+    pulse.check_known(time, vectors, vdd)
+    # Outputs read high while still unknown during the supply ramp: count SYNC from the supply's 90%.
+    up = time[np.argmax(vectors["vdd"] >= pulse.SUPPLY_UP * vdd)]
+    rises, _ = pulse.crossings(time, vectors["sync"], vdd / 2)
+    begin, end = logic.frames(rises[rises > up], clock, "co-simulated whole-circuit")[1:3]
+    power = -vectors["vdd"] * vectors["isup"]
+    rise, fall = (edges[(edges > begin) & (edges < end)] for edges in pulse.crossings(time, vectors["pw"], vdd / 2))
+    if len(rise) != 1 or len(fall) != 1 or fall[0] < rise[0]:
+        raise pulse.MeasureError(f"{path}: {len(rise)} PW rises and {len(fall)} falls in the converting frame, not one pulse")
+    return logic.average(time, power, begin, end) * 1e6, (fall[0] - rise[0]) / clock
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ingcap.views")
     parser.add_argument("folder")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--frame", action="append", default=[], help="INDEX=RATIO")
-    parser.add_argument("--run", nargs=2, metavar=("GATES", "COSIM"),
-                        help="run the two decks first on $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
+    parser.add_argument("--run", action="store_true",
+                        help=f"run {' and '.join(DECKS)} first on $SIGNOFF_NETLIST and $SIGNOFF_HEADER")
     args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    seconds = {}
     try:
-        expect = dict(pulse.parse_frame(item) for item in args.frame)
-        if not expect:
-            raise pulse.MeasureError("no --frame given")
         if args.run:
             netlist, header = (os.environ.get(name) for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER"))
             if not netlist or not header:
                 raise pulse.MeasureError("--run needs SIGNOFF_NETLIST and SIGNOFF_HEADER")
-            logs = simulate([ROOT / deck for deck in args.run], args.folder, netlist, header)
-            for name, value in figures(logs[0]).items():
-                print(f"{name} = {value}")
-        views, difference = compare(args.folder, args.vdd, expect)
+            seconds = simulate([ROOT / deck for deck in DECKS], folder, netlist, header)
+        whole, width = whole_circuit(folder / WHOLE[0], args.vdd)
+        found = logic.measure(folder / LOGIC, args.vdd)
     except pulse.MeasureError as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
-    for name, records in views.items():
-        for (_, index), record in sorted(records.items()):
-            print(f"{name}_frame{index}_pulses = {record['count']}")
-            if np.isfinite(record["width"]):
-                print(f"{name}_frame{index}_width_clocks = {record['width']:.5f}")
-    if difference is None:
-        # Leave the figure out, so that its row is not measured and fails, and the power figure stands.
-        print("views: a frame of one view has other than one pulse; no difference", file=sys.stderr)
-    else:
-        print(f"view_difference_pct_fs = {abs(difference):.4f}")
+    core = found["core_supply_uw"] + found["core_input_uw"]
+    print(f"power_uw = {whole + core:.4f}")
+    print(f"whole_circuit_power_uw = {whole:.4f}")
+    print(f"whole_circuit_pw_clocks = {width:.5f}")
+    print("\n".join(logic.lines(found)))
+    for name, cpu in seconds.items():
+        print(f"{name}_deck_cpu_s = {cpu:.0f}")
+    print(logic.worst_note(found), file=sys.stderr)
     return 0
 
 

@@ -91,7 +91,9 @@ module sequencer (
       rsth  <= rsth & (cn != 6'd30);
       clr_n <= cn < 6'd60;
       sync  <= cn == 6'd0 && !settle_n;
-      az    <= (cn == 6'd16 || cn == 6'd17) && !settle && !cal;
+      // The calibration frame's closing reset also zeroes the comparator, so the first converting
+      // frame's auto-zero starts near its settled point rather than from the power-on state.
+      az    <= ((cn == 6'd16 || cn == 6'd17) && !settle && !cal) || ((cn == 6'd60 || cn == 6'd61) && cal && !settle);
       if (settle) begin
         // Clocks 0-35 toggle the reset to refresh the common-mode capacitors while the biases
         // settle; one servo window then runs at 36.
@@ -128,46 +130,54 @@ module sequencer (
 
   // NEGEDGE OUTPUTS
   // Loaded mid-period from the current count c.
-  logic inc;
+  logic inc, under, pw_q;
   always_ff @(negedge clk or negedge rs_n)
     if (!rs_n) begin
       srv       <= 1'b0;
       up        <= 1'b0;
       dn        <= 1'b0;
       inc       <= 1'b0;
+      under     <= 1'b0;
       plate_ctl <= 1'b1;
     end else if (settle) begin
       srv       <= c >= 6'd35 && c < 6'd51;
       up        <= 1'b0;
       dn        <= 1'b0;
       inc       <= 1'b0;
+      under     <= 1'b0;
       plate_ctl <= !(c >= 6'd41 && c < 6'd54);
     end else if (cal) begin
       srv       <= c == 6'd63 || (c >= 6'd11 && c < 6'd27) || (c >= 6'd35 && c < 6'd51);
       up        <= 1'b0;
       dn        <= 1'b0;
       inc       <= 1'b0;
+      under     <= 1'b0;
       plate_ctl <= !((c >= 6'd17 && c < 6'd30) || (c >= 6'd41 && c < 6'd54));
     end else begin
       srv       <= c == 6'd63 || c < 6'd15;
       up        <= c >= 6'd31 && c < 6'd45;
       dn        <= (c >= 6'd24 && c < 6'd31) || (c >= 6'd45 && c < 6'd59);
       inc       <= c >= 6'd45 && c < 6'd59;
+      // Below r = -0.35 the comparator never rises in B; one clock of PW from the end of B then
+      // reads beyond -FS, never as an in-range value.
+      under     <= c == 6'd45 && !pw_q;
       plate_ctl <= !(c >= 6'd5 && c < 6'd18);
     end
 
   // PULSE WIDTH
-  // pw sets on the first rise of cmp & up: the first cmp rise in phase B, or the start of B when cmp
+  // pw_q sets on the first rise of cmp & up: the first cmp rise in phase B, or the start of B when cmp
   // is already high (over-range, where the pedestal dip can be too small for the comparator to fall).
-  // pw_f sets on the first cmp fall in phase C and clears pw. The gated clear pw_rn cannot glitch:
-  // clr_n and pw_f never move in opposite directions at the same time.
+  // pw_f sets on the first cmp fall in phase C and clears pw_q. The gated clear pw_rn cannot glitch:
+  // clr_n and pw_f never move in opposite directions at the same time. under rises only while pw_q is
+  // low and can no longer set, so their OR cannot glitch either.
   logic pw_f, pw_rn, pw_set;
   assign pw_rn  = clr_n & ~pw_f;
   assign pw_set = cmp & up;
+  assign pw     = pw_q | under;
 
   always_ff @(posedge pw_set or negedge pw_rn)
-    if (!pw_rn) pw <= 1'b0;
-    else        pw <= 1'b1;
+    if (!pw_rn) pw_q <= 1'b0;
+    else        pw_q <= 1'b1;
 
   always_ff @(negedge cmp or negedge clr_n)
     if (!clr_n) pw_f <= 1'b0;

@@ -20,18 +20,22 @@ SLOPE_WC = 0.0286   # Vod per clock before the edge in the whole circuit
 # Frames: (kind, windows); a window is (spike, Vod(15) - Vod(5), output CM change from 5 to 15).
 # conv: one window at 0 and the ramps; cal: windows at 0, 16 and 32, servo on to 47.5.
 # spike False means no plate charge: Vod rises 60 mV a clock through the window.
+# A calibration frame has no UP or DN, so the mirror gate stays joined through it and through the
+# next frame's window; from the frame after, every window and ramp runs on the gate held since the
+# last join, as in the whole circuit.
 FRAMES = [
     ("conv", [(True, 0.0, 0.0)]),      # 0: zero window from preset
     ("cal", [(True, 0.0, 0.0)] * 3),   # 1: calibration frame, three zero windows
-    ("conv", [(True, 0.0, 0.0)]),      # 2: zero window; ramp currents
-    ("conv", [(True, 0.02, 0.0)]),     # 3: +20 mV, update gain
-    ("conv", [(True, 0.0, 0.02)]),     # 4: zero window, output CM 20 mV higher at 15 than before
-    ("conv", [(False, 0.6, 0.0)]),     # 5: no plate charge, servo current falls
-    ("conv", [(False, 0.6, 0.0)]),     # 6: again, down to the floor
-    ("conv", [(True, 0.0, 0.0)]),      # 7: floor current
+    ("conv", [(True, 0.0, 0.0)]),      # 2: zero window, gate still joined
+    ("conv", [(True, 0.0, 0.0)]),      # 3: zero window on the held gate; ramp currents
+    ("conv", [(True, 0.02, 0.0)]),     # 4: +20 mV, update gain
+    ("conv", [(True, 0.0, 0.02)]),     # 5: zero window, output CM 20 mV higher at 15 than before
+    ("conv", [(False, 0.6, 0.0)]),     # 6: no plate charge, servo current falls
+    ("conv", [(False, 0.6, 0.0)]),     # 7: again, down to the floor
+    ("conv", [(True, 0.0, 0.0)]),      # 8: floor current
 ]
-ZERO = [(0, 0), (1, 0), (1, 1), (1, 2), (2, 0), (4, 0)]   # (frame, window) with Vod(15) = Vod(5)
-GAIN = 3   # the +20 mV frame; the zero frame before it is its reference
+ZERO = [(0, 0), (1, 0), (1, 1), (1, 2), (2, 0), (3, 0), (5, 0)]   # (frame, window) with Vod(15) = Vod(5)
+GAIN = 4   # the +20 mV frame; the zero frame before it is its reference
 
 
 def window(c0, spike, d, dcm):
@@ -120,13 +124,17 @@ w.append("""
 * OUTP and OUTN emulate the amplifier output as the whole circuit shows it at tt: Vod rises under
 * I_S, and at the plate edge (5.5) both outputs jump, OUTP 0.26 V above VDD for 50 ns (the jump
 * scales with VDD), then settle. Frames: 0 zero window from preset, 1 calibration frame of three
-* zero windows, 2 zero window (ramp currents), 3 Vod(15) - Vod(5) = +20 mV, 4 zero window with
-* the output common mode at 15 20 mV above the earlier windows', 5 and 6 no plate charge (+0.6 V),
-* 7 the floor. A zero window has Vod(15) = Vod(5); its update charge is what the update puts on
-* the hold capacitor, read from x - vh where x has settled, before and after the update.
+* zero windows, 2 zero window with the mirror gate vm still joined to vh, 3 zero window on the held
+* gate (ramp currents), 4 Vod(15) - Vod(5) = +20 mV, 5 zero window with the output common mode at
+* 15 20 mV above the earlier windows', 6 and 7 no plate charge (+0.6 V), 8 the floor. UP and DN
+* run as in a converting frame, so vm is joined from each update to the ramp and held after.
+* A zero window has Vod(15) = Vod(5); its update charge is what the update puts on the hold
+* capacitor, read from x - vh where x has settled, before and after the update.
 .param T=1.5625u
 * The hold node integrates femtocoulombs: small gmin and tight tolerances, or the default gmin leaks pA.
-.option gmin=1e-15 reltol=1e-5 method=gear
+* rshunt: the stacks of the NOR gates leave inner nodes floating, and without it the step control
+* failed at some sample edges (timestep too small); at 1e16 ohm it leaks 0.08 fA from the hold nodes.
+.option gmin=1e-15 reltol=1e-5 rshunt=1e16 method=gear
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 IB VDD IBIAS 100n
@@ -138,17 +146,22 @@ VIP ip INP 0
 VIN in INN 0""")
 w.append("VOP OUTP 0 PWL(\n" + pwl(+1) + ")")
 w.append("VON OUTN 0 PWL(\n" + pwl(-1) + ")")
+w.append("* Each control through 1 kohm, a kit buffer's output: with ideal sources on the gates the step")
+w.append("* control failed at some sample edges (timestep too small on the RSTH source's branch).")
 for name, node, lst in (("VSRV", "SRV", srv), ("VS1", "SMP1", smp1), ("VS2", "SMP2", smp2),
                         ("VUPD", "UPD", upd), ("VUP", "UP", up), ("VDN", "DN", dn)):
-    w.append("%s %s 0 PWL(\n%s)" % (name, node, pulses(lst)))
-w.append("VRH RSTH 0 PWL(0 {vdd} {T} {vdd} {T+2n} 0)")
+    w.append("%s %s_s 0 PWL(\n%s)" % (name, node, pulses(lst)))
+    w.append("R%s %s_s %s 1k" % (name[1:], node, node))
+w.append("VRH RSTH_s 0 PWL(0 {vdd} {T} {vdd} {T+10n} 0)")
+w.append("RRH RSTH_s RSTH 1k")
 
 c = []
 c.append(".control")
 c.append("set num_threads=1")
-c.append("save i(vip) i(vin) i(vddr) v(xrg.vh) v(xrg.x) v(xrg.vr) v(VCM) v(VBN) v(OUTP) v(OUTN)")
+c.append("save i(vip) i(vin) i(vddr) v(xrg.vh) v(xrg.vm) v(xrg.x) v(xrg.vr) v(VCM) v(VBN) v(OUTP) v(OUTN)")
 c.append("tran 10n %s 0 20n" % tt(tend / T))
 c.append("let vxh = v(xrg.x) - v(xrg.vh)")
+c.append("let vhm = v(xrg.vh) - v(xrg.vm)")
 meas = []
 
 
@@ -165,9 +178,15 @@ m("ipd", "avg", "i(vip)", (GAIN - 1) * F + 46, (GAIN - 1) * F + 59)
 m("ind", "avg", "i(vin)", (GAIN - 1) * F + 46, (GAIN - 1) * F + 59)
 m("ipu", "avg", "i(vip)", (GAIN - 1) * F + 32, (GAIN - 1) * F + 45)
 m("inu", "avg", "i(vin)", (GAIN - 1) * F + 32, (GAIN - 1) * F + 45)
-m("idd", "avg", "i(vddr)", 2 * F, 3 * F)
-m("vh1d", "avg", "v(xrg.vh)", 2 * F + 30, 2 * F + 31)
-m("vh1c", "avg", "v(xrg.vh)", 2 * F + 61, 2 * F + 62)
+R = GAIN - 1   # the zero frame whose ramps and supply are measured
+m("idd", "avg", "i(vddr)", R * F, (R + 1) * F)
+m("vh1d", "avg", "v(xrg.vh)", R * F + 30, R * F + 31)
+m("vh1c", "avg", "v(xrg.vh)", R * F + 61, R * F + 62)
+# held gate: its distance from vh as the join opens, and its drift from then to the next update
+m("vmj", "avg", "vhm", R * F + 24.2, R * F + 24.45)
+m("vma", "avg", "v(xrg.vm)", R * F + 26, R * F + 27)
+m("vmb", "avg", "v(xrg.vm)", (R + 1) * F + 14.5, (R + 1) * F + 15.5)
+m("vhb", "avg", "v(xrg.vh)", R * F + 26, R * F + 27)
 # x - vh is the hold charge only while x sits at vr, so read it where x has settled: from clock 12,
 # before the second sample kicks vr, to 12 clocks after the update (22.5 in a conversion frame).
 for i, (k, j) in enumerate(ZERO + [(GAIN, 0)]):
@@ -186,9 +205,10 @@ names = " ".join(n for n, _ in meas)
 c.append("* a failed meas keeps its old value: start each from a flag and check it")
 c.append("foreach m %s\n  let $m = 1e30\nend" % names)
 notes = {"ip0": "servo current in each frame's window, clocks 6 to 15",
-         "ipd": "frame 2 ramp: DN in [46,59], UP in [32,45]",
-         "idd": "supply of rampgen over frame 2",
-         "vh1d": "vh drift in frame 2, clocks 30 to 61",
+         "ipd": "frame %d ramp: DN in [46,59], UP in [32,45]" % R,
+         "idd": "supply of rampgen over frame %d" % R,
+         "vh1d": "vh drift in frame %d, clocks 30 to 61" % R,
+         "vmj": "vm against vh: as the join opens, after, and 52 clocks of hold",
          "qa0": "x - vh before and after each zero update",
          "vcm0": "VCM and VBN disturbance over the run",
          "vopk": "OUTP peak at the first plate edge"}
@@ -237,6 +257,9 @@ let g = -((isg - isz) - (isz - isr)) * 2.604 / 20
 let voff = q%(zg)d * 1e-15 / ch / dvhv * 1e3
 let ioff = voff / 2.604
 let drift = (vh1c - vh1d) * 1e6 / (31 * 1.5625)
+let joinres = vmj * 1e3
+let vmoff = (vma - vhb) * 1e3
+let vmdrift = (vmb - vma) * 1e6
 let idd = -idd * 1e9
 let dvcm = 1e3 * vecmax(abs(vcmhi - vcm0) + abs(vcmlo - vcm0))
 let dvbn = 1e3 * vecmax(abs(vbnhi - vbn0) + abs(vbnlo - vbn0))
@@ -262,6 +285,9 @@ echo "update_charge_abs_fc = $&qworst"
 echo "update_charge_is_pct = $&qpct"
 echo "outp_peak_v = $&vopk"
 echo "vh_drift_v_per_s = $&drift"
+echo "join_residue_mv = $&joinres"
+echo "vm_minus_vh_held_mv = $&vmoff"
+echo "vm_hold_drift_uv = $&vmdrift"
 echo "i_floor_na = $&isf"
 echo "i_supply_na = $&idd"
 echo "vcm_move_mv = $&dvcm"

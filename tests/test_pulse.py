@@ -232,3 +232,26 @@ def test_cli_prints_figures(capsys):
     out = capsys.readouterr().out
     assert "frame0_width_clocks = 24.00" in out
     assert "pulse_count_errors = 0" in out
+
+
+OVERRANGE = {(0, 0): 0.32, (0, 1): -0.4, (0, 2): 0.0}
+
+
+def test_overrange_frames_read_beyond_full_scale():
+    records, _ = known("overrange.txt", OVERRANGE)
+    lines = pulse.figures("convert", records, OVERRANGE)
+    assert figure(lines, "clip_errors") == 0
+    assert figure(lines, "pulse_count_errors") == 0
+    assert figure(lines, "zero_error_pct_fs") == pytest.approx(2.0, abs=1e-3)
+
+
+def test_overrange_on_the_wrong_side_is_a_clip_error():
+    swapped = {(0, 0): -0.4, (0, 1): 0.32, (0, 2): 0.0}
+    records, _ = known("overrange.txt", swapped)
+    assert figure(pulse.figures("convert", records, swapped), "clip_errors") == 2
+
+
+def test_overrange_frame_reading_in_range_is_a_clip_error():
+    frames = {(0, 0): 0.25, (0, 1): -0.25, (0, 2): -0.4}
+    records, _ = known("overrange.txt", frames)
+    assert figure(pulse.figures("convert", records, frames), "clip_errors") == 1

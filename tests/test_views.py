@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -5,44 +6,39 @@ import pytest
 from ingcap import pulse, views
 
 CASES = Path(__file__).parent / "cases" / "views"
-EXPECT = {(0, 1): -0.25, (0, 2): 0.25}
+LOGIC = Path(__file__).parent / "cases" / "logic"
 
 
-def test_known_difference():
-    records, difference = views.compare(CASES, 1.8, EXPECT)
-    assert records["gates"][0, 1]["width"] == pytest.approx(4.0, abs=1e-3)
-    assert records["cosim"][0, 2]["width"] == pytest.approx(23.99, abs=1e-3)
-    assert difference == pytest.approx(0.2, abs=1e-3)
+def test_whole_circuit_power_over_the_converting_frame():
+    power, width = views.whole_circuit(CASES / "power.txt", 1.8)
+    assert power == pytest.approx(9.0, abs=1e-3)
+    assert width == pytest.approx(14.0, abs=1e-6)
 
 
-def test_difference_keeps_its_worst_in_either_order():
-    _, difference = views.compare(CASES, 1.8, {(0, 2): 0.25, (0, 1): -0.25})
-    assert difference == pytest.approx(0.2, abs=1e-3)
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "no such file"),
+    ("nopulse.txt", "0 PW rises"),
+    ("unknown.txt", "unknown at 300.001 us"),
+])
+def test_whole_circuit_fails(name, message):
+    with pytest.raises(pulse.MeasureError, match=message):
+        views.whole_circuit(CASES / name, 1.8)
 
 
-def test_cosim_view_without_the_unknown_flag_fails():
-    with pytest.raises(pulse.MeasureError, match="columns"):
-        views.compare(CASES / "nounknown", 1.8, EXPECT)
-
-
-def test_missing_folder_fails(capsys):
-    assert views.main([str(CASES / "absent"), "--vdd", "1.8", "--frame", "1=-0.25"]) == 1
-    assert "no such file" in capsys.readouterr().err
-
-
-def test_cli_prints_the_difference(capsys):
-    assert views.main([str(CASES), "--vdd", "1.8", "--frame", "1=-0.25", "--frame", "2=0.25"]) == 0
-    assert "view_difference_pct_fs = 0.2000" in capsys.readouterr().out
-
-
-def test_frame_without_a_pulse_gives_no_difference(capsys):
-    records, difference = views.compare(CASES / "nopulse", 1.8, EXPECT)
-    assert difference is None
-    assert records["gates"][0, 1]["count"] == 0
-    assert views.main([str(CASES / "nopulse"), "--vdd", "1.8", "--frame", "1=-0.25", "--frame", "2=0.25"]) == 0
+def test_cli_adds_the_logic_core(tmp_path, capsys):
+    shutil.copy(CASES / "power.txt", tmp_path / "power.txt")
+    shutil.copy(LOGIC / "known.txt", tmp_path / "logic.txt")
+    assert views.main([str(tmp_path), "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
-    assert "view_difference_pct_fs" not in out
-    assert "gates_frame1_pulses = 0" in out
+    assert "power_uw = 9.9900" in out
+    assert "whole_circuit_power_uw = 9.0000" in out
+    assert "logic_edge_error_ns = 4.000" in out
+
+
+def test_cli_fails_without_the_logic_file(tmp_path, capsys):
+    shutil.copy(CASES / "power.txt", tmp_path / "power.txt")
+    assert views.main([str(tmp_path), "--vdd", "1.8"]) == 1
+    assert "logic.txt: no such file" in capsys.readouterr().err
 
 
 RUN = CASES / "run"
@@ -55,12 +51,12 @@ def test_deck_text_writes_in_includes():
     assert ".end\n" not in text and "* .include inc/a.spice" in text
 
 
-def test_runner_reads_the_gate_deck(tmp_path):
+def test_runner_runs_the_deck(tmp_path):
     (tmp_path / "cells.spice").write_text("* none\n")
     (tmp_path / "header.spice").write_text("* none\n")
-    logs = views.simulate([RUN / "deck.sp"], tmp_path, "cells.spice", "header.spice", root=RUN)
-    found = views.figures(logs[0])
-    assert float(found["power_uw"]) == pytest.approx(5e5)
+    seconds = views.simulate([RUN / "deck.sp"], tmp_path, "cells.spice", "header.spice", root=RUN)
+    assert set(seconds) == {"deck"} and seconds["deck"] >= 0
+    assert "power_uw = 5" in (tmp_path / "deck.log").read_text()
 
 
 def test_runner_fails_on_an_ngspice_error(tmp_path):

@@ -1,5 +1,11 @@
 """Writes the wrdata cases of test_pulse.py: python3 make_cases.py (in this folder)."""
 
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from signals import value_at  # noqa: E402
+
 T = 1.5625e-6
 FRAME = 64 * T
 EDGE = 1e-9
@@ -12,13 +18,6 @@ def signal(edges, end, high=1.8):
         points += [(rise, 0.0), (rise + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
     points.append((end, 0.0))
     return points
-
-
-def value_at(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def write(name, pw_edges, frames=3, cut=None, extra=(), end=None):
@@ -68,3 +67,7 @@ for k in range(3):
 plate.append((3 * FRAME, 1.8))
 current = [(0.0, -SERVO), (3 * FRAME, -SERVO)]
 write("servo.txt", KNOWN, extra=(plate, current, current))
+
+# over-range and zero: frame 0 clipped at +0.32 (28.5 clocks from the start of B), frame 1 the one-clock
+# pulse of r = -0.4 from the end of B, frame 2 r = 0 read 0.2 clock long (+2% FS)
+write("overrange.txt", [(31.5 * T, 60.0 * T), (FRAME + 45.5 * T, FRAME + 46.5 * T), (2 * FRAME + 38.0 * T, 2 * FRAME + 52.2 * T)])

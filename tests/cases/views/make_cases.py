@@ -1,44 +1,38 @@
-"""Writes the power-bench files of test_views.py: python3 make_cases.py (in this folder)."""
+"""Writes the whole-circuit files of test_views.py: python3 make_cases.py (in this folder)."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from signals import pulses, value_at  # noqa: E402
 
 T = 1.5625e-6
 FRAME = 64 * T
-EDGE = 1e-9
-END = 2 * FRAME + 60.5 * T
+VDD = 1.8
+START = 174.375e-6
+END = START + 2 * FRAME + 0.3 * T
+HERE = Path(__file__).parent
 
 
-def signal(edges, high=1.8):
-    points = [(0.0, 0.0)]
-    for rise, fall in edges:
-        points += [(rise, 0.0), (rise + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
-    return points + [(END, 0.0)]
+def write(name, width=14.0, unknown=()):
+    """PW, SYNC, VDD, the unknown flag and the supply current; SYNC reads high while unknown in the ramp."""
+    converting = START + FRAME
+    vectors = [
+        pulses([(converting + (45 - width / 2) * T, converting + (45 + width / 2) * T)] if width else [], END),
+        pulses([(0.0, 5e-6), (START, START + T), (converting, converting + T), (START + 2 * FRAME, None)], END,
+               start_high=True),
+        [(0.0, 0.0), (10e-6, VDD), (END, VDD)],
+        pulses([(0.0, 5e-6), *unknown], END, start_high=True),
+        # 20 uA outside the converting frame and 5 uA inside it: 9 uW at 1.8 V
+        [(0.0, -20e-6), (converting - 10e-9, -20e-6), (converting, -5e-6), (START + 2 * FRAME, -5e-6),
+         (START + 2 * FRAME + 10e-9, -20e-6), (END, -20e-6)],
+    ]
+    times = sorted({time for points in vectors for time, _ in points})
+    with (HERE / name).open("w") as handle:
+        for time in times:
+            handle.write("".join(f" {time:.10e}  {value_at(points, time):.6e}" for points in vectors) + "\n")
 
 
-def value_at(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
-
-
-def write(name, widths, cosim):
-    """Frame 1 at -FS and frame 2 at +FS, each pulse centred on clock 45."""
-    edges = [(k * FRAME + (45 - width / 2) * T, k * FRAME + (45 + width / 2) * T)
-             for k, width in ((1, widths[0]), (2, widths[1])) if width is not None]
-    vectors = [signal(edges), signal([(k * FRAME, k * FRAME + T) for k in range(3)])]
-    if cosim:
-        vectors += [[(0.0, 0.0), (10e-6, 1.8), (END, 1.8)], [(0.0, 1.8), (5e-6, 1.8), (5e-6 + EDGE, 0.0), (END, 0.0)]]
-    times = sorted({t for points in vectors for t, _ in points})
-    with open(name, "w") as handle:
-        for t in times:
-            handle.write("".join(f" {t:.12e}  {value_at(points, t):.6e}" for points in vectors) + "\n")
-
-
-# gates exact; cosim +0.2% FS at -FS (4.02 clocks) and -0.1% FS at +FS (23.99 clocks)
-write("power_gates.txt", (4.0, 24.0), cosim=False)
-write("power_cosim.txt", (4.02, 23.99), cosim=True)
-# frame 1 of the gate-level view has no pulse
-write("nopulse/power_gates.txt", (None, 24.0), cosim=False)
-write("nopulse/power_cosim.txt", (4.02, 23.99), cosim=True)
-# the co-simulated file without VDD and the unknown flag
-write("nounknown/power_gates.txt", (4.0, 24.0), cosim=False)
-write("nounknown/power_cosim.txt", (4.0, 24.0), cosim=False)
+write("power.txt")
+write("nopulse.txt", width=None)
+write("unknown.txt", unknown=[(300e-6, 301e-6)])

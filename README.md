@@ -26,8 +26,8 @@ hysteresis cancel.
 |---|---|---|
 | excite | cells/excite.spice | transmission-gate plate and anti-phase drivers, sense crossbar |
 | chargeamp | cells/chargeamp.spice | folded-cascode OTA, C_F = 12 pF pair, C_C = 2 pF pair, switched-capacitor CMFB on the summing nodes, CDS reset |
-| rampgen | cells/rampgen.spice | held cascoded mirror (servo x2, ramp x1), two-sample servo integrator, preset and floor |
-| comparator | cells/comparator.spice | two-stage comparator with hysteresis, auto-zeroed AC-coupled inputs |
+| rampgen | cells/rampgen.spice | cascoded mirror (servo x2, ramp x1) on a gate held between updates, two-sample servo integrator on a held reference, preset and floor |
+| comparator | cells/comparator.spice | AC-coupled two-stage comparator whose stages store their own offsets in auto-zero, set-reset latch output |
 | testbank | cells/testbank.spice | 2 x 15 cap_mim_m3_1 units of 166.7 fF, codes 00 to 11 |
 | biasgen | cells/biasgen.spice | bias mirrors from the 100 nA IBIAS, cascode gates, V_CM |
 | sequencer | rtl/sequencer.sv | frame counter, calibration frames, PW flops; synthesized to sky130_fd_sc_hd |
@@ -56,73 +56,87 @@ synchroniser and are sampled at the frame start, so they must change at least tw
 | frame | SYNC | clocks |
 |---|---|---|
 | settling | none | reset toggles every clock to 35 (common-mode refresh), rampgen preset to 30, one servo window at 36 |
-| calibration | yes | reset toggles to 11, servo windows at 12 and 36, each timed as a converting frame's window |
-| converting | yes | reset 0-2, servo samples at 5 and 15 around the plate fall at 5.5, excitation from 18.5, ramps 24-59, PW from the first CMP rise in B (31-45) to the first CMP fall in C (45-59) |
+| calibration | yes | reset toggles to 11, servo windows at 12 and 36, each timed as a converting frame's window, comparator auto-zero at 60-61 |
+| converting | yes | reset 0-2, servo samples at 5 and 15 around the plate fall at 5.5, reset and comparator auto-zero 16-17, excitation from 18.5, ramps 24-59, PW from the first CMP rise in B (31-45) to the first CMP fall in C (45-59) |
 
 Both sense nodes stay on INP in the settling and calibration frames, every plate edge falls outside a reset,
-and each servo update is made during a reset.
+and each servo update is made during a reset. Beyond full scale PW is clipped to one pulse: above r = 0.35
+it runs from the start of B to the clear at clock 60, and below r = -0.35, where the comparator never rises
+in B, it lasts one clock from the end of B (45.5 to 46.5), which reads as r = -0.325.
 
 ## Simulation views
 
-Every whole-circuit bench but power co-simulates the sequencer: its synthesized netlist runs in Icarus on
-the kit's functional models through ngspice's d_cosim (benches/include/sequencer_cosim.spice). Each input
-enters through a kit buffer and each output leaves through one, both in the top at transistor level and so
-the same for both views, and no bridge touches an analog node, and d_cosim delays every output by 100 ns, which moves all controls and both PW
-edges together. The bench clock reaches the logic through a kit buffer on VDD from time zero, and a run
-fails when any sequencer output is unknown once VDD passes 90%. The power bench runs two decks side by
-side on the same rig (benches/include/power_rig.spice): benches/power.sp with every cell at transistor
-level, which gives the power figure, and its co-simulated twin benches/power_cosim.sp. Both convert -FS
-and +FS, and the row view_agreement asks for their readings to agree within 0.2% FS. Every gate-level run
-fails when SYNC edges are not 64 clocks apart. RSTN is held low for 70 us from the start of the supply ramp, the power-on
-time the biases need.
+Every whole-circuit bench co-simulates the sequencer: its synthesized netlist runs in Icarus on the kit's
+functional models through ngspice's d_cosim (benches/include/sequencer_cosim.spice). Each input enters through
+a kit buffer and each output leaves through one, both in the top at transistor level, so no bridge touches an
+analog node, and d_cosim delays every output by 100 ns, which moves all controls and both PW edges together.
+The bench clock reaches the logic through a kit buffer on VDD from time zero, and a run fails when any
+sequencer output is unknown once VDD passes 90%. RSTN is held low for 70 us from the start of the supply
+ramp, the power-on time the biases need.
+
+The sequencer's transistor view (its kit cells at transistor level) runs only in the logic bench,
+benches/logic.sp, beside the co-simulated view on one bench clock, RSTN, TEST, CODE and CMP. CMP there is a
+piecewise-linear source with its edges at set times, and the run covers the settling, calibration and one
+converting frame. The rows view_edges and view_pw hold every output edge of the transistor view within 20 ns
+of the co-simulated one (less the 100 ns) and every PW width within 10 ns. The run fails when SYNC of the
+transistor view is not 64 clocks from one rise to the next. doc/views.md describes the bench.
+
+The power bench runs two decks side by side: benches/power.sp, the co-simulated whole circuit converting
+r = 0, and the logic bench. Its power figure is the sum of what each deck counts over its converting frame.
+
+| deck | counted in power |
+|---|---|
+| benches/power.sp | the VDD supply: every analog block, the 100 nA into IBIAS and the sequencer's kit input and output cells; the co-simulated core draws nothing |
+| benches/logic.sp | the transistor core's own supply, plus the charge its input pins take from the input cells |
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet); signoff/pending lists each row not yet met with
-its figure. Unless a row says otherwise they are from `signoff run signoff/ingcap.toml` in `.ci/run` on a
-clean clone of commit 5034649 (2026-12-23), at the corners named.
+Figures come from the schematic (no block is drawn yet) and from `make check` on the sources of this
+commit (2026-12-24), at the corners named; signoff/pending lists each row not yet met with its figure.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| function_typical | at most 5% FS | 0.17 | | | yes |
-| function | at most 5% FS | 0.17 | 3.17 | 0.79 | yes |
+| function_typical | at most 5% FS | 0.57 | | | yes |
+| function | at most 5% FS | 0.57 | 0.57 | 0.63 | yes |
 | single_pulse | 0 frames | 0 | 0 | 0 | yes |
-| selftest_code0 | at most 5% FS | 0.05 | 3.37 | 0.38 | yes |
-| selftest_code1 | at most 5% FS | 0.03 | 3.19 | 0.23 | yes |
-| selftest_code2 | at most 5% FS | 0.09 | 3.15 | 0.20 | yes |
-| selftest_code3 | at most 5% FS | 0.58 | 1.89 | 1.19 | yes |
-| nonlinearity | at most 0.5% FS | 0.013 | 0.96 | 0.33 | no |
-| parasitic_shift | at most 0.5% FS | 0.25 | 2.72 | 0.06 | no |
-| offset | 3 sigma at most 3% FS | 4.80 (20 samples: mean -0.32, sigma 1.71, mean - 3 sigma -5.45) | | | no |
-| noise | at most 2 fF rms (.noise estimate) | 5.28 | 6.14 | 4.69 | no |
-| stability_diff | at least 60 deg | 87.00 | 86.95 | 86.96 | yes |
-| stability_cm | at least 45 deg | 85.24 | 85.19 | 85.15 | yes |
-| startup | at most 3 frames | 3 | 3 | 3 | yes |
-| servo_update_charge | at most 0.3 fC | 0.082 | 0.208 | 0.090 | yes |
-| power | at most 15 uW | 9.31 | | | yes |
-| power_stretch | at most 8 uW | 9.31 | | | no (stretch) |
-| view_agreement | at most 0.2% FS | 0.36 (own run of the split decks at reltol 1e-4, doc/views.md) | | | no |
+| overrange_clip | 0 frames | 0 | 0 | 0 | yes |
+| zero_error | at most 0.5% FS | 0.07 | 0.34 | 0.01 | yes |
+| selftest_code0 | at most 5% FS | 0.07 | 0.10 | 0.01 | yes |
+| selftest_code1 | at most 5% FS | 0.20 | 0.35 | 0.12 | yes |
+| selftest_code2 | at most 5% FS | 0.14 | 0.15 | 0.07 | yes |
+| selftest_code3 | at most 5% FS | 1.16 | 1.70 | 1.27 | yes |
+| nonlinearity | at most 0.5% FS | 0.00 | 0.77 | 0.03 | no |
+| parasitic_shift | at most 0.5% FS | 0.00 | 2.77 | 0.04 | no |
+| offset | 3 sigma at most 3% FS | 1.98 (20 samples: mean 0.14, sigma 0.62) | | | yes |
+| comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes |
+| noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes |
+| stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes |
+| stability_cm | at least 45 deg | 85.15 | 85.20 | 85.25 | yes |
+| startup | at most 3 frames | 3 | 3 | 4 | no |
+| servo_update_charge | at most 0.3 fC | 0.094 | 0.191 | 0.128 | yes |
+| power | at most 15 uW | 9.99 | | | yes |
+| power_stretch | at most 8 uW | 9.99 | | | no (stretch) |
+| view_edges | at most 20 ns | 2.90 | | | yes |
+| view_pw | at most 10 ns | 1.10 | | | yes |
+
+Power is 9.26 uW of the co-simulated whole circuit over its converting frame and 0.73 uW of the logic core
+from the logic bench (0.62 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms
+at tt are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65 fF; doc/noise.md gives each
+at every corner with its contributors. doc/offset.md breaks the offset down.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
-benches for each frame (servo_equilibrium_pct is the last frame's). In the convert run it stays within
-0.13% at tt from the first converting frame, settles to 0.03% at slow_cold after -0.64, +1.09 and -0.78%
-in frames 1 to 3, and stays within 0.76% at fast_hot. In the parasitic run it is 0.15 and 0.19% at tt, but
-2.18% at slow_cold with 10 pF. At slow_cold every reading sits about 0.007 low in r (3% FS of PW) whatever
-the input, an offset rather than a gain error, which is not traced yet. The zero error of the demo frame
-(`make demo`, the offset bench without mismatch at tt) is -0.11% FS, PW 13.989 clocks.
+benches for each frame. In the convert run it stays within 0.30% at tt, 0.59% at slow_cold and 0.91% at
+fast_hot from the first converting frame, except -1.04% in the slow_cold frame at r = -0.4; the update gain
+on the ramp generator's block bench is 0.72, 0.71 and 0.70. The zero error of the demo frame (`make demo`,
+the offset bench without mismatch at tt) is -0.07% FS, PW 13.993 clocks.
 
-The view comparison outside CI, `make -j2 views`, reran the power bench at slow_cold and at tt with half
-the largest time step; doc/views.md records it.
+The whole-circuit benches take time steps of up to 100 ns. A check of the offset deck without mismatch at
+tt, rerun with a 20 ns step, moved its reading by 0.02% FS; the same check of one mismatch sample moved it by
+0.21% FS (own ngspice runs, doc/offset.md).
 
-The CI run above took 4138 s of wall time on 8 cores, with 9527 CPU-s (159 minutes) of user time in `make
-check`, nearly all of it ngspice, over the budget of 150 CPU minutes. Its power deck held both views, took
-74 CPU minutes in an own run on a quiet machine, and in a later CI run (of 79b15c7) ran past its 90-minute
-time-out. The power bench now runs the gate-level deck and its co-simulated twin side by side at reltol 1e-3;
-in own runs, four at once, they took 83 and 8 CPU minutes, where a co-simulated offset run took 236 CPU-s
-against 117 on a quiet machine. At reltol 1e-4 the gate-level deck ran past its 110-minute time-out in
-`.ci/run` on a clean clone of 726c8d0 (make check 16983 CPU-s of user time, 6603 s wall), so no CI run of the
-split decks has finished yet. A power-on time of 29.4 us was tried and failed startup at slow_cold
-(doc/design_notes.md), so 70 us stays; signoff/pending lists the overrun.
+`make check` took 2025 s of wall time on 8 cores and 13651 CPU-s (228 minutes) of user time, nearly all of
+it ngspice, over the budget of 150 CPU minutes; signoff/pending gives the breakdown. The logic bench took 26
+CPU minutes of it, the whole-circuit power deck 3.5.
 
 ## Set-up
 
@@ -138,8 +152,8 @@ scripts/plot_conversion.py, which needs matplotlib.
 
 ![integrator output and PW](doc/conversion.png)
 
-The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on commit
-b3d38a8), PW 13.989 clocks; the run stops after the PW fall.
+The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on the
+sources of this commit), PW 13.993 clocks; the run stops after the PW fall.
 
 ## Layout of the repository
 

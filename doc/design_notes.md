@@ -272,3 +272,90 @@ the power bench's command runs side by side, at reltol 1e-3. In own runs with fo
 deck took 83 CPU minutes at reltol 1e-3 and 118 at 1e-4; at 1e-4 it also ran past the bench's 110-minute
 time-out in `.ci/run` on a clean clone of 726c8d0, so reltol 1e-4 left the power decks. No CI run of the
 decks at 1e-3 is recorded yet.
+
+## No pulse below r = -0.35
+Case: by the logic of the first build a frame below r = -0.35 gave no pulse at all, since the integrator
+never crosses zero in B and PW sets only on a CMP rise there. A missing pulse reads as nothing rather than
+as a negative over-range. Fix: a frame whose PW has not set by the end of B gives one clock of PW from
+there (clock 45.5 to 46.5), which reads as r = -0.325, beyond -FS. The flop that makes it loads only while
+PW is low and can no longer set, so its OR with PW cannot glitch. The convert bench converts r = -0.4 in
+its last frame, and the row overrange_clip counts over-range frames that read inside full scale.
+
+## Zero error at slow_cold from an unsettled reset
+Case: with no mismatch every slow_cold reading sat about 0.30 T low whatever r was (offset bench at
+slow_cold: 13.699 clocks at r = 0, -3.01% FS). Trace, in own runs of the offset deck at slow_cold with the
+comparator and integrator nodes probed:
+- The comparator's delays were equal: CMP rose 1.159 T after its coupled input crossed zero and fell
+  1.153 T after, so its delay difference accounts for 0.006 T.
+- The amplifier's reset before EX did not settle. Vod fell from 224 mV at clock 16 (the servo window's
+  level) to 37 mV at clock 18 and was still moving at 18 mV/us when AZ and the reset ended, with 36 mV
+  across the reset switches. At 1.62 V and 0 C the 0.5 um lvt NMOS reset switch, its source at 0.85 V,
+  and the standard-Vt PMOS beside it are both near threshold: about 170 kohm together, against about
+  2 kohm at tt, where the same reset settles within half a clock.
+- The comparator's AZ switches lagged the moving output by 1.6 mV, and Vod moved 1.7 mV more after the
+  release, so the stored zero sat 3.1 mV of comparator input above the integrator's zero: 2 x 3.1 mV over
+  21 mV a clock is 0.29 T.
+Fix: the NMOS reset switches are w = 4 (two fingers). The reset now settles within half a clock at
+slow_cold, the comparator's input sits 2 uV from zero when AZ ends, and the same deck read 13.943 clocks
+(-0.57% FS). What is left comes from the ramp: integrating the four steering switches' currents gives zero
+crossings 13.931 clocks apart, because the current in A is 0.4% and in C 0.14% above the current in B. The
+held gate vh drifts 0.5 mV down through A after the update, following vr, which recovers from the update
+with a time constant of about two clocks. The held mirror gate of the next note removed that drift; with it and the
+offset-storing comparator the slow_cold convert run read its zero input 0.48% FS high (0.048 T), and runs of
+intermediate versions of the ramp generator read it 0.47% FS low, so the sign follows the servo's version.
+Not traced further; the zero_error row holds it under 0.5% FS.
+
+## Ramp current followed the bias chain's noise
+Case: the noise estimate read 5.3 to 6.3 fF against 2, mostly the ramp and held-current terms: the mirror
+gate vh followed vr through the servo integrator, and vr followed VBP's chain, in a converting frame as in
+preset. Fix: the mirror gates sit on their own node vm with 5 pF to VSS, joined to vh only from the update to
+the start of the ramp; vr is held on 16 pF and nudged once a frame towards its diode through a flying
+capacitor; the mirror units, vr's diode and the servo amplifier's loads are pairs of long devices in
+series (gm/I near 10 per volt). The first try changed all of that at once, with a boosted amplifier tail
+during the join, and broke the update (33 fC per window, gain of the wrong sign); the second added one change
+at a time on the block bench, and its failures (an amplifier too weak to settle vm, a floor replica on vm
+that overshot, a standard-Vt update switch that did not finish at slow_cold, vr left to gather the
+calibration frame's kicks) are listed with their figures in doc/noise.md.
+
+## Offset storage around a latching first stage
+Case: with the first build's first stage (diode loads and an equal cross-coupled pair) zeroed with its gates
+on its own outputs, the whole comparator's offset sigma over mismatch grew from 2.2 to 2.8% FS. That stage
+trips out of a latched state, where the mismatch between its cross pair and its diodes sets the threshold,
+not the balanced point stored in AZ. Fix: a linear first stage (gain about 6.5) and a second stage zeroed
+the same way through its own 0.2 pF pair, then pull-downs, a set-reset latch and the CMP inverter.
+
+## Load ratio drawn as devices of different finger counts
+Case: the comparator's first-stage loads, 5 diode and 4 cross fingers per side, drawn as one nf=5 and one
+nf=4 device, made the stage bistable (plus and minus 7 mV in a DC sweep), and nf=5 against nf=3 gave a gain of
+58. Cause: devices of different total width fall in different model bins. Fix: single-finger unit instances.
+
+## Comparator auto-zero kicked by its own latched state
+Case: with no mismatch the comparator's block bench read its rise 40 ns late against its fall at tt and
+81 ns at slow_cold (-0.26 and -0.52% FS). Cause: at the start of AZ the second stage's latched output decays
+and kicks the first stage's outputs through the 0.2 pF pair just as their equalizer lets go; the first
+stage's loop (time constant 0.6 us) was left 0.24 mV from balance at the end of AZ. Fix: the input gates join
+their outputs only after both equalizers (on a, b and on e, d) have let go, and leave one gate delay after
+AZ falls, so the coupling capacitors keep the previous frame's sample and each auto-zero starts near its
+settled point. The remaining 10 ns of apparent latch asymmetry was the block bench's 20 ns time step, which
+is now 8 ns. The calibration frame's closing reset also runs an auto-zero at clocks 60 to 62, so the first
+converting frame does not start from the power-on state (block bench frame 0: sigma 0.39% FS, was 1.30).
+
+## Noise bench read the comparator at a leakage-set operating point
+Case: the deciding copy of the comparator in the noise bench had its gates floating, so junction leakage
+set them near ground instead of at the auto-zeroed level: at fast_hot the second stage's gain read 4.6
+against about 50. The bench also stopped at the first stage's outputs and counted the decision noise as if
+both crossings shared it. Fix: DC-only 1e12 H paths hold each stage's gates on its outputs, the decision
+noise is taken at the second stage's outputs over the chain's own response and divided by the square root
+of 2, and the second stage's auto-zero sample is a term of its own. The comparator term went from 1.61 to
+1.00 fF at tt.
+
+## PW edges on the time-step grid
+Case: with the offset-storing comparator the whole-circuit readings moved with the largest time step: the
+offset deck without mismatch read +0.008% FS at 100 ns, +0.33 at 50 ns and +0.14 at 20 and 10 ns, and the
+20 offset samples bunched at 0 and about +-0.6% FS. Cause: the comparator's latch and its minimum-length CMP
+driver turned CMP over within a few ns, and the step control, which does not see nodes carrying less than
+its charge tolerance, crossed the edge in one step; the co-simulated sequencer took the edge at the step's
+end. Fix: CMP's driver is a pair of long devices (PMOS 1/2, NMOS 0.42/2), whose edges into the 0.2 pF of CMP
+last tens of ns; the deck without mismatch then read -0.068% FS at 100 ns and -0.044 at 20 ns. The driver
+costs 13% of CPU time on every whole-circuit run and adds 10 ns of rise against fall delay at tt (30 ns at
+slow_cold). With mismatch a sample still moves by about 0.2% FS between 100 and 20 ns (doc/offset.md).

@@ -1,43 +1,65 @@
 # Sequencer views compared
 
-The power bench runs two decks side by side on one rig (benches/include/power_rig.spice): benches/power.sp
-with the sequencer's standard cells at transistor level, and benches/power_cosim.sp with the same
-synthesized netlist co-simulated in Icarus. After the settling and calibration frames, frame 1 converts -FS
-and frame 2 +FS. `python3 -m ingcap.views` composes both decks on signoff's header and cells, runs them
-and compares the widths; `make -j2 views` reruns the bench at slow_cold and at tt with the largest time step
-halved to 50 ns.
+The power bench runs two decks side by side, each its own ngspice process, through `python3 -m ingcap.views
+$SIGNOFF_DIR --run`, which composes both on signoff's header and cells.
+
+| deck | what it holds | what it counts in power |
+|---|---|---|
+| benches/power.sp | the whole circuit with the sequencer co-simulated, r = 0 at 5 pF, TEST low, RSTN released 70 us after the supply ramp; settling, calibration and one converting frame | VDD supply power over the converting frame (SYNC rise to the next): every analog block, the bias current into IBIAS, and the sequencer's kit input and output cells; the co-simulated core draws nothing |
+| benches/logic.sp | the synthesized sequencer twice on one bench clock, RSTN, TEST, CODE and CMP: its kit cells at transistor level (build/seq/sequencer_gates.spice) and co-simulated in Icarus; RSTN released four clocks after a 3 us supply ramp; settling, calibration and one converting frame | the transistor core's own supply over its converting frame, plus the charge its input pins take from the input cells (the transistor view's input-cell supply less the co-simulated view's) |
+
+power_uw is the sum: whole_circuit_power_uw plus logic_core_power_uw, itself logic_core_supply_power_uw plus
+logic_core_input_power_uw. The output cells' inputs are charged by the core in the logic bench and by ideal
+bridges in the whole circuit, so nothing is counted twice.
+
+In the logic bench each view has its own kit input cells (clkbuf_1 for CLK, buf_1 for the others) and kit
+output cells (buf_1 or buf_2 per pin, as in top/ingcap.spice). The clock is the staggered bench clock that the
+transistor flops need. CMP is a PWL source through 2 kohm into 0.2 pF, with 4 ns edges: high in clocks
+20.3-40.6 of the settling frame and 38.2-52.3 of the calibration frame, where PW must stay low, and 38.27-52.41
+of the converting frame, a pulse of 14.14 clocks.
+
+`python3 -m ingcap.logic` reads the logic bench's file (wrdata with vector names). Once VDD passes 90% it takes
+every output edge of both views at VDD/2, removes the co-simulation's fixed 100 ns from its edges, and pairs
+the edges of each output in order. It prints the largest time difference over all outputs
+(logic_edge_error_ns, row view_edges, at most 20 ns) and the largest difference of a PW width
+(logic_pw_error_ns, row view_pw, at most 10 ns, 0.064% FS). The run fails when an output has a different
+number of edges or a different level in the two views, when the co-simulated view has an unknown output, when
+SYNC of the transistor view is not 64 clocks from one rise to the next, or when PW rises before the converting
+frame in either view.
+
+`make views` reruns the power bench at slow_cold and at tt with the largest time step halved to 50 ns.
 
 ## Results
 
-The runs below are own ngspice runs of the decks that `ingcap.views` composes, at tt on signoff's tt
-header, with the schematic of every block (2026-12-23, on the sources of commit 8e15aa3, before the sequencer's
-cells moved into the top, with the options named). The slow_cold and 50 ns runs of `make views` were not
-made with these decks yet.
+Power bench at tt, schematic of every block, from `make check` on the sources of the commit of this note
+(2026-12-24).
 
-| decks | gate level, -FS | co-simulated, -FS | gate level, +FS | co-simulated, +FS | largest difference |
-|---|---|---|---|---|---|
-| reltol 1e-3, 100 ns (the bench) | 4.000 clocks | 3.976 clocks | no pulse | 24.017 clocks | none |
-| reltol 1e-4, 100 ns | 3.943 clocks | 3.979 clocks | 23.988 clocks | 24.015 clocks | 0.36% FS |
-| reltol 1e-4, 50 ns | not run | 3.978 clocks | not run | 24.016 clocks | |
-| reltol 1e-4, 100 ns, clock edge in 5 steps of 0.4 ns | 3.943 clocks | | 23.970 clocks | | |
+| figure | value |
+|---|---|
+| power_uw | 9.989 |
+| whole_circuit_power_uw | 9.256 |
+| logic_core_supply_power_uw | 0.622 |
+| logic_core_input_power_uw | 0.111 |
+| whole_circuit_pw_clocks | 13.993 |
+| logic_edge_error_ns | 2.90 (SMP2) |
+| logic_pw_error_ns | 1.10 |
+| PW width, transistor and co-simulated | 22094.41 and 22095.51 ns |
+| CPU, power.sp and logic.sp | 211 and 1574 CPU-s |
 
-The views did not agree within 0.2% FS in these runs. In them the gate-level sequencer drove the switch
-gates, the plate drivers and PW from its flops' outputs (drive strength 1), and took CMP straight into its
-flops, while the co-simulated one met kit buffers (buf_1 and buf_2) on every pin. The buffers now sit in the
-top for both views, which left the co-simulated view unchanged (`make demo`: 13.989 clocks before and
-after). No gate-level run with the buffers is recorded here yet: the one made, at reltol 1e-4 in `.ci/run` on a
-clean clone of 726c8d0, ran past the bench's 110-minute time-out, and its co-simulated twin read 3.979 and
-24.015 clocks as before. The bench now runs at reltol 1e-3, where the gate-level view without the buffers
-lost its +FS pulse, and the row view_agreement stays in signoff/pending.
+- Every edge of the co-simulated view, less its 100 ns, came 1.4 to 2.9 ns after the transistor view's, over
+  129 edges: the functional models' unit delay of 1 ns a cell.
+- The transistor view's PW of 14.1404 clocks is 0.66 ns longer than the CMP pulse of 14.14 clocks.
+- In an own run the logic bench took 36600 time points for 311 us. KLU took a third less CPU time than
+  ngspice's default solver at the same time steps (92 against 141 CPU-s for its first 20 us). KLU failed in a
+  whole-circuit deck with the co-simulated sequencer (own run of the offset deck), so it stays in the logic
+  bench alone.
 
-- The co-simulated view is steady: halving the time step moved it by 0.0005 clocks (0.005% FS), and
-  tightening reltol from 1e-3 to 1e-4 by 0.003 clocks.
-- The gate-level view alone lost its +FS pulse at reltol 1e-3, the miss that the design notes trace to
-  ngspice's handling of CMP edges. At reltol 1e-4 it gives one pulse in every frame, 0.036 clocks short at
-  -FS and 0.028 at +FS, and a coarser clock edge moved its +FS reading by 0.018 clocks. Its error is an
-  offset of the width rather than a gain error, and its cause is not traced yet.
-- In the earlier deck that held both views on one time axis (CI run of 5034649), the gate-level view read
-  3.951 and 23.999 clocks against 3.973 and 24.020, 0.22% FS.
-- Power over frame 1 of the gate-level deck: 9.31 uW at reltol 1e-3 and 1e-4.
-- CPU on this machine with four runs at once: gate-level deck 83 CPU minutes at reltol 1e-3 and 118 at 1e-4,
-  co-simulated deck 8 and 11.
+`make views` (slow_cold, and tt with a 50 ns step) was not run with this bench yet.
+
+## Earlier whole-circuit comparisons
+
+Before the logic bench, the power bench ran a whole-circuit deck with the transistor view beside its
+co-simulated twin at -FS and +FS. At reltol 1e-3 the transistor view lost its +FS pulse; at 1e-4 it read
+0.036 and 0.028 clocks short of the co-simulated view (0.36% FS) and took 118 CPU minutes, against 83 at
+1e-3. Its power over a -FS frame was 9.31 uW. These decks had the sequencer's flops drive the switch gates
+directly; the kit output cells now sit in the top for both views.

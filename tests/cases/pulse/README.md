@@ -12,3 +12,4 @@ Written by `python3 make_cases.py` in this folder; `tests/test_pulse.py` reads t
 | cosim.txt | known.txt with VDD (1.8 V reached in 10 us) and an unknown-output flag that falls at 8 us |
 | unknown_late.txt | as cosim.txt, with the flag falling at 9.5 us, after VDD passed 90% |
 | servo.txt | known.txt with the plate falling 1.8 V at 5.5 T and both servo branches at 1.01 Vex (C1 + C2)/(20 T), C1 + C2 = 4 pF |
+| overrange.txt | frame 0: 28.5 clocks from 31.5 T (clipped +0.32); frame 1: 1 clock from 45.5 T (r = -0.4); frame 2: 14.2 clocks from 38 T (r = 0, +2% FS) |

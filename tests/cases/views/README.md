@@ -1,11 +1,13 @@
-Written by `python3 make_cases.py` in this folder; `tests/test_views.py` reads them. The clock is 1.5625 us and a frame 64 clocks.
+Written by `python3 make_cases.py` in this folder; `tests/test_views.py` reads them with the logic bench's
+files in tests/cases/logic/. The clock is 1.5625 us and a frame 64 clocks. Each file holds PW, SYNC, VDD,
+the unknown flag and the supply current of the co-simulated whole circuit: SYNC reads high during the supply
+ramp while the outputs are unknown, then rises at the calibration frame, the converting frame and the next.
 
 | file | what it holds |
 |---|---|
-| power_gates.txt | PW and SYNC of the gate-level view: 4 clocks in frame 1 and 24 clocks in frame 2 |
-| power_cosim.txt | PW, SYNC, VDD and the unknown flag of the co-simulated view: 4.02 and 23.99 clocks |
-| nounknown/ | both views as power_gates.txt, so the co-simulated file lacks VDD and the unknown flag |
-| nopulse/ | as power_gates.txt and power_cosim.txt, with no pulse in frame 1 of the gate-level view |
+| power.txt | 5 uA in the converting frame and 20 uA outside it (9 uW at 1.8 V), a PW of 14 clocks |
+| nopulse.txt | as power.txt, with no PW pulse |
+| unknown.txt | as power.txt, with an output unknown at 300 us |
 
 The decks in run/ were written by hand for the runner's tests.
 

@@ -1,0 +1,44 @@
+# Offset
+
+The comparator stores its own offset. Each of its two gain stages is zeroed in AZ with its gates on its own
+outputs, behind its own coupling pair (1 pF at the inputs, 0.2 pF between the stages), so what is left of the
+first stage's offset is the second stage's residue divided by the first stage's gain of about 6.5. The
+equalizers on both stages' outputs let go before the gates join, so each auto-zero starts near balance. The
+first build zeroed only its coupling capacitors' far plates, and its comparator offset (about 3.3 mV sigma)
+entered PW twice: 2.2% FS sigma from the comparator alone.
+
+## Results
+
+All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from `make check` on the sources of
+the commit of this note (2026-12-24). The row offset is the 3 sigma about the mean.
+
+| bench | what it holds | mean | sigma | 3 sigma about the mean |
+|---|---|---|---|---|
+| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | 0.14% FS | 0.62% FS | 1.98% FS (-1.71 to +1.98) |
+| block_comparator (row comparator_offset) | the comparator alone on a triangle at the converting slope | -0.06% FS | 0.27% FS | -0.87 to +0.74% FS |
+
+The first build read 7.06% FS on the same row.
+
+## Where it comes from
+
+The comparator's share by the budget is 1.0% FS of 3 sigma, and it takes 0.80 (0.27 sigma). Taking the two
+benches' draws as independent, the rest of the circuit gives sqrt(0.62^2 - 0.27^2) = 0.56% FS sigma, about
+1.7% FS of 3 sigma against its share of 1.0. One sample was traced (sample 1, 0.52% FS, own runs of its
+deck with the comparator's nodes probed): the integrator's zero-crossing interval, taken from OUTP - OUTN
+against its level at the end of AZ, reads +0.46% FS of it, and the comparator adds +0.05%. After the reset
+opened the outputs moved 0.63 mV while the amplifier's 4.6 mV of input offset in that sample settled, and
+the comparator had stored the level before that move. The C_C mismatch (0.13% FS at 3 sigma by the review's
+hand estimate) and the switches' injection mismatch are smaller. Not run: a per-block mismatch run with the
+other blocks matched, which the sign-off command's samples do not offer.
+
+## Time step
+
+The whole-circuit benches take steps of up to 100 ns. The comparator's CMP driver is made of long devices
+so that CMP's edges last tens of ns: with a minimum-length driver the step control crossed each edge in one
+step, the PW edges landed on the step grid, and the offset deck without mismatch read +0.008% FS at 100 ns,
++0.33 at 50 ns, +0.142 at 20 ns and +0.144 at 10 ns. With the long driver the same deck reads -0.068% FS at
+100 ns and -0.044 at 20 ns. With mismatch a reading still moves with the step: sample 1 read +0.52% FS at
+100 ns and +0.31 at 20 ns (own ngspice runs of that sample's deck, tt). The move sits in the comparator's
+decision chain, whose internal nodes carry less charge than the step control's charge tolerance; a 20 ns
+step costs 1.7 times the CPU time of every whole-circuit run and is not taken, so the offset row's sigma
+holds that much step noise.
