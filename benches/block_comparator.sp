@@ -59,11 +59,21 @@ XCCMP CMP 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 CWCMP CMP 0 10f
 CWO cmpo 0 10f
 
+* A mismatch sample needs frames 0 and 1 only; the nominal run goes on for the other figures.
+.csparam sampled={MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(VDD) v(CMP) v(OUTP) v(OUTN) i(vddc) v(xc.xp) v(xc.xn) v(AZ)
+if sampled > 0
+  let tstop = 200e-6
+  let nframes = 2
+else
+  let tstop = 500e-6
+  let nframes = 4
+end
 * an 8 ns step resolves the latch edges, which move by up to 15 ns on a 20 ns step
-tran 8n 500u 0 8n
+tran 8n $&tstop 0 8n
 let vod = v(OUTP) - v(OUTN)
 let hd = v(xc.xp) - v(xc.xn) - vod
 let vhalf = 0.5 * v(VDD)[0]
@@ -85,48 +95,72 @@ meas tran pr1 when vod=0 rise=1 td=$&td
 let td = 109 * tc
 meas tran cf1 when v(CMP)=$&vhalf fall=1 td=$&td
 meas tran pf1 when vod=0 fall=1 td=$&td
-let td = 159 * tc
-meas tran cr2 when v(CMP)=$&vhalf rise=1 td=$&td
-meas tran pr2 when vod=0 rise=1 td=$&td
-let td = 173 * tc
-meas tran cf2 when v(CMP)=$&vhalf fall=1 td=$&td
-meas tran pf2 when vod=0 fall=1 td=$&td
-let td = 223 * tc
-meas tran cr3 when v(CMP)=$&vhalf rise=1 td=$&td
-meas tran pr3 when vod=0 rise=1 td=$&td
-let td = 237 * tc
-meas tran cf3 when v(CMP)=$&vhalf fall=1 td=$&td
-meas tran pf3 when vod=0 fall=1 td=$&td
 * supply over frame 1
 meas tran idd avg i(vddc) from=100u to=200u
-* held difference in frame 4 at clocks 20 and 60
-meas tran hda avg hd from=431.25u to=432.8125u
-meas tran hdc avg hd from=493.75u to=495.3125u
 let tfin = vecmax(time)
-if tfin < 499.9e-6
+if tfin < tstop - 0.1e-6
   echo "ERROR: transient stopped at $&tfin"
   quit 1
 end
 let bad = 0
-foreach m cr0 cf0 pr0 pf0 cr1 cf1 pr1 pf1 cr2 cf2 pr2 pf2 cr3 cf3 pr3 pf3 idd hda hdc
+foreach m cr0 cf0 pr0 pf0 cr1 cf1 pr1 pf1 idd
   if $m > 1e29
     echo "ERROR: $m not found"
     let bad = bad + 1
   end
 end
+if nframes > 2
+  let td = 159 * tc
+  meas tran cr2 when v(CMP)=$&vhalf rise=1 td=$&td
+  meas tran pr2 when vod=0 rise=1 td=$&td
+  let td = 173 * tc
+  meas tran cf2 when v(CMP)=$&vhalf fall=1 td=$&td
+  meas tran pf2 when vod=0 fall=1 td=$&td
+  let td = 223 * tc
+  meas tran cr3 when v(CMP)=$&vhalf rise=1 td=$&td
+  meas tran pr3 when vod=0 rise=1 td=$&td
+  let td = 237 * tc
+  meas tran cf3 when v(CMP)=$&vhalf fall=1 td=$&td
+  meas tran pf3 when vod=0 fall=1 td=$&td
+* held difference in frame 4 at clocks 20 and 60
+  meas tran hda avg hd from=431.25u to=432.8125u
+  meas tran hdc avg hd from=493.75u to=495.3125u
+  foreach m cr2 cf2 pr2 pf2 cr3 cf3 pr3 pf3 hda hdc
+    if $m > 1e29
+      echo "ERROR: $m not found"
+      let bad = bad + 1
+    end
+  end
+end
 * each edge in its own phase of its own frame
 let lo = 31 * tc
 let hi = 45 * tc
-foreach k 0 1 2 3
-  let f0 = $k * 64 * tc
-  if (cr$k - f0 < lo) | (cr$k - f0 > hi)
-    echo "ERROR: CMP rise of frame $k outside B"
+let k = 0
+while k < nframes
+  let f0 = k * 64 * tc
+  let crk = cr0
+  let cfk = cf0
+  if k = 1
+    let crk = cr1
+    let cfk = cf1
+  end
+  if k = 2
+    let crk = cr2
+    let cfk = cf2
+  end
+  if k = 3
+    let crk = cr3
+    let cfk = cf3
+  end
+  if (crk - f0 < lo) | (crk - f0 > hi)
+    echo "ERROR: CMP rise of frame $&k outside B"
     let bad = bad + 1
   end
-  if (cf$k - f0 < hi) | (cf$k - f0 > 59 * tc)
-    echo "ERROR: CMP fall of frame $k outside C"
+  if (cfk - f0 < hi) | (cfk - f0 > 59 * tc)
+    echo "ERROR: CMP fall of frame $&k outside C"
     let bad = bad + 1
   end
+  let k = k + 1
 end
 if bad > 0
   echo "ERROR: $&bad measurements not found or out of place"
@@ -135,23 +169,10 @@ end
 * PW error against the ideal interval (14 + 40 r) T, in % FS (0.1 T)
 let e0 = ((cf0 - cr0) - 14 * tc) / tc * 10
 let e1 = ((cf1 - cr1) - 14 * tc) / tc * 10
-let e2 = ((cf2 - cr2) - 24 * tc) / tc * 10
-let e3 = ((cf3 - cr3) - 4 * tc) / tc * 10
-let ew = vecmax(abs(e1))
-if abs(e2) > ew
-  let ew = abs(e2)
-end
-if abs(e3) > ew
-  let ew = abs(e3)
-end
 * delays from the pin crossing, and their difference, which adds to PW
 let dr = (cr1 - pr1) * 1e9
 let df = (cf1 - pf1) * 1e9
 let ddiff = df - dr
-let dr2 = (cr2 - pr2) * 1e9
-let df2 = (cf2 - pf2) * 1e9
-let dr3 = (cr3 - pr3) * 1e9
-let df3 = (cf3 - pf3) * 1e9
 * input at each CMP edge (slope times delay); their mean is the offset that PW sees, their
 * difference the hysteresis with the dynamic lag of both edges
 let s = 29.6875e-3 * v(VDD)[0] / 1.8 / tc
@@ -159,26 +180,41 @@ let trip_r = s * (cr1 - pr1) * 1e3
 let trip_f = -s * (cf1 - pf1) * 1e3
 let voff = (trip_r + trip_f) / 2
 let vhys = trip_r - trip_f
-* held difference drift over the 40 clocks a held node floats
-let drift = (hdc - hda) * 1e6
 let idd = -idd * 1e9
 echo "pw_error_pct_fs = $&e1"
 echo "pw_error_first_pct_fs = $&e0"
-echo "pw_error_pfs_pct_fs = $&e2"
-echo "pw_error_nfs_pct_fs = $&e3"
-echo "pw_error_worst_pct_fs = $&ew"
 echo "delay_rise_ns = $&dr"
 echo "delay_fall_ns = $&df"
 echo "delay_difference_ns = $&ddiff"
-echo "delay_rise_pfs_ns = $&dr2"
-echo "delay_fall_pfs_ns = $&df2"
-echo "delay_rise_nfs_ns = $&dr3"
-echo "delay_fall_nfs_ns = $&df3"
 echo "trip_rise_mv = $&trip_r"
 echo "trip_fall_mv = $&trip_f"
 echo "offset_mv = $&voff"
 echo "hysteresis_lag_mv = $&vhys"
-echo "held_drift_uv = $&drift"
 echo "i_supply_na = $&idd"
+if nframes > 2
+  let e2 = ((cf2 - cr2) - 24 * tc) / tc * 10
+  let e3 = ((cf3 - cr3) - 4 * tc) / tc * 10
+  let ew = vecmax(abs(e1))
+  if abs(e2) > ew
+    let ew = abs(e2)
+  end
+  if abs(e3) > ew
+    let ew = abs(e3)
+  end
+  let dr2 = (cr2 - pr2) * 1e9
+  let df2 = (cf2 - pf2) * 1e9
+  let dr3 = (cr3 - pr3) * 1e9
+  let df3 = (cf3 - pf3) * 1e9
+* held difference drift over the 40 clocks a held node floats
+  let drift = (hdc - hda) * 1e6
+  echo "pw_error_pfs_pct_fs = $&e2"
+  echo "pw_error_nfs_pct_fs = $&e3"
+  echo "pw_error_worst_pct_fs = $&ew"
+  echo "delay_rise_pfs_ns = $&dr2"
+  echo "delay_fall_pfs_ns = $&df2"
+  echo "delay_rise_nfs_ns = $&dr3"
+  echo "delay_fall_nfs_ns = $&df3"
+  echo "held_drift_uv = $&drift"
+end
 .endc
 .end

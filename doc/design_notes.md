@@ -359,3 +359,32 @@ end. Fix: CMP's driver is a pair of long devices (PMOS 1/2, NMOS 0.42/2), whose 
 last tens of ns; the deck without mismatch then read -0.068% FS at 100 ns and -0.044 at 20 ns. The driver
 costs 13% of CPU time on every whole-circuit run and adds 10 ns of rise against fall delay at tt (30 ns at
 slow_cold). With mismatch a sample still moves by about 0.2% FS between 100 and 20 ns (doc/offset.md).
+
+## Comparator latch tripped a time step early
+Case: the convert run at tt read frame 3 (r = 1/8) at 19.057 clocks and frame 6 (r = -1/4) at 4.057, 0.6% FS
+above the other frames' level, while the same deck read 18.993 and 3.993 with a 99 ns step cap and 18.995 and
+4.019 at reltol 1e-4. Probed in frame 3, CMP rose 94 ns early: at the step before, o stood at 1.20 V, 0.3 V
+above the set-reset latch's threshold, and the next step found the latch already set. Device bypass
+(`.option bypass=1`) gave three such early edges in one convert run. Cause: o, ob, q and qb carried a few fF,
+below ngspice's charge tolerance of 10 fC, so the step control never saw them, and a step could land the
+latch in its other state. A charge tolerance of 1e-15 or 1e-16 in the deck removed the early edges (widths
+within 0.023 and 0.011 clocks of the reltol 1e-4 run) at 1.6 and 2.1 times the CPU time; 20 fF on q and qb
+alone left errors up to 0.034 clocks. Fix: 20 fF MIM on each of o, ob, q and qb. The convert deck then read
+every in-range frame within 0.01 clocks of the reltol 1e-4 run, at the old deck's CPU time (own ngspice
+runs, tt). On the comparator's block bench the delay grew from 1.47 to 1.84 us on both edges, and the rise
+less fall delay from -10 to -17 ns.
+
+## Whole-circuit benches over the CPU budget
+Case: `make check` took 228 CPU minutes against 150. Each clock edge costs about 24 time points in its first
+100 ns (the source's two corners, ringing of the clock buffer's output, then steps growing from 15 ps), so the
+bench clock takes 30 of the 43 points of an average half clock in a converting run. Attempts, each on the
+convert deck at tt against 385 CPU-s (own ngspice runs):
+1. Device bypass: 285 CPU-s, but CMP edges came a step early (previous note). Not taken.
+2. Clock edges without breakpoints (a tanh of a sine through the same kit buffer): 240 CPU-s, but the clock
+   edges were taken up to tens of ns late and widths moved by up to 0.21 clocks. Not taken.
+3. Clock source edges of 10 ns: 400 CPU-s. A step cap of 200 ns with a 200 ns co-simulation delay: 387
+   CPU-s. trtol 30 or 70 at reltol 1e-4 took the same time points as trtol 7. None taken.
+Taken: device bypass in the logic bench, 17% less CPU with its figures unchanged (doc/views.md), and the
+comparator block bench's mismatch samples stop after frame 1, which holds the row's figure (half the CPU
+time of a sample). The rest stays open: the budget allows about 40 CPU-s a whole-circuit frame, and the
+clock alone now costs about 37.

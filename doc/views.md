@@ -53,6 +53,10 @@ Power bench at tt, schematic of every block, from `make check` on the sources of
   ngspice's default solver at the same time steps (92 against 141 CPU-s for its first 20 us). KLU failed in a
   whole-circuit deck with the co-simulated sequencer (own run of the offset deck), so it stays in the logic
   bench alone.
+- Device bypass (`.options bypass=1`) cut the logic bench from about 1160 to 960 CPU-s (own runs at tt on the
+  sources of the commit of this note). logic_edge_error_ns read 2.897 against 2.896, logic_pw_error_ns 1.101
+  against 1.103, and power_uw 9.9888 in both. In the whole-circuit decks bypass is not used: it made the
+  comparator trip a time step early (doc/design_notes.md).
 
 `make views` (slow_cold, and tt with a 50 ns step) was not run with this bench yet.
 
