@@ -135,15 +135,6 @@ XL4P qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XL3N qb ob l2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL4N l2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* DECISION NODE LOADS
-* With a few fF, o, ob, q and qb sat below ngspice's charge tolerance, so the step control never saw them:
-* a 100 ns step could land the latch in its other state while o was still 0.3 V above its threshold, and
-* the CMP edge came one step early (94 ns in frame 3 of the convert run at tt).
-XCLO o VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, visible to the step control
-XCLOB ob VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCLQ q VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCLQB qb VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-
 * OUTPUT GATES
 * CMP reads qb through a copy of the latch gate that q drives, so CMP switches where the latch turns
 * over on both edges; q carries a dummy copy for equal loads.

@@ -365,14 +365,20 @@ Case: the convert run at tt read frame 3 (r = 1/8) at 19.057 clocks and frame 6 
 above the other frames' level, while the same deck read 18.993 and 3.993 with a 99 ns step cap and 18.995 and
 4.019 at reltol 1e-4. Probed in frame 3, CMP rose 94 ns early: at the step before, o stood at 1.20 V, 0.3 V
 above the set-reset latch's threshold, and the next step found the latch already set. Device bypass
-(`.option bypass=1`) gave three such early edges in one convert run. Cause: o, ob, q and qb carried a few fF,
-below ngspice's charge tolerance of 10 fC, so the step control never saw them, and a step could land the
-latch in its other state. A charge tolerance of 1e-15 or 1e-16 in the deck removed the early edges (widths
-within 0.023 and 0.011 clocks of the reltol 1e-4 run) at 1.6 and 2.1 times the CPU time; 20 fF on q and qb
-alone left errors up to 0.034 clocks. Fix: 20 fF MIM on each of o, ob, q and qb. The convert deck then read
-every in-range frame within 0.01 clocks of the reltol 1e-4 run, at the old deck's CPU time (own ngspice
-runs, tt). On the comparator's block bench the delay grew from 1.47 to 1.84 us on both edges, and the rise
-less fall delay from -10 to -17 ns.
+(`.option bypass=1`) gave three such early edges in one convert run. Cause: o and ob, the slow high-impedance
+nodes ahead of the latch, carry a few fF, below ngspice's charge tolerance of 10 fC, so the step control does
+not follow them near the trip. Tried (own runs, convert at tt against the reltol 1e-4 run):
+1. A charge tolerance of 1e-15 or 1e-16 in the deck: widths within 0.023 and 0.011 clocks, at 1.6 and 2.1
+   times the CPU time.
+2. 20 fF MIM on o, ob, q and qb: widths within 0.01 clocks at the old CPU time, but the comparator's delay grew
+   from 1.47 to 1.84 us and comparator_offset rose from -0.87..+0.74 to -1.66..+1.52% FS (CI run of e31882f),
+   over its 1% share; whole-circuit offset 2.27% FS, was 1.98. 10 fF on o and ob gave -1.35..+1.17.
+3. 20 or 50 fF on q and qb alone: comparator_offset met (-0.92..+0.73 at 50 fF), but widths still up to 0.034
+   and 0.055 clocks off.
+4. Output-stage sources XMS1 and XMS2 at 4 times the area with the 20 fF loads: comparator_offset
+   -2.52..+1.07, a nominal rise less fall delay of -125 ns.
+Fix: not found. The comparator stays as it was, and the whole-circuit figures keep this step noise of up to
+0.06 clocks (0.6% FS) in a single frame.
 
 ## Whole-circuit benches over the CPU budget
 Case: `make check` took 228 CPU minutes against 150. Each clock edge costs about 24 time points in its first
@@ -381,10 +387,13 @@ bench clock takes 30 of the 43 points of an average half clock in a converting r
 convert deck at tt against 385 CPU-s (own ngspice runs):
 1. Device bypass: 285 CPU-s, but CMP edges came a step early (previous note). Not taken.
 2. Clock edges without breakpoints (a tanh of a sine through the same kit buffer): 240 CPU-s, but the clock
-   edges were taken up to tens of ns late and widths moved by up to 0.21 clocks. Not taken.
+   edges were taken up to tens of ns late and widths moved by up to 0.21 clocks. With 1 pF at the clock
+   buffer's input, so that the step control follows the edge: 452 CPU-s, widths still up to 0.05 clocks off.
+   Not taken.
 3. Clock source edges of 10 ns: 400 CPU-s. A step cap of 200 ns with a 200 ns co-simulation delay: 387
-   CPU-s. trtol 30 or 70 at reltol 1e-4 took the same time points as trtol 7. None taken.
+   CPU-s (on the deck with 20 fF comparator loads of the previous note, against about 385). trtol 30 or 70 at
+   reltol 1e-4 took the same time points as trtol 7. None taken.
 Taken: device bypass in the logic bench, 17% less CPU with its figures unchanged (doc/views.md), and the
 comparator block bench's mismatch samples stop after frame 1, which holds the row's figure (half the CPU
-time of a sample). The rest stays open: the budget allows about 40 CPU-s a whole-circuit frame, and the
-clock alone now costs about 37.
+time of a sample). With both, the CI run of e31882f took 163 CPU minutes. The rest stays open: the budget allows about 40
+CPU-s a whole-circuit frame, and the clock alone costs about 37.
