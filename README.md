@@ -91,8 +91,9 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from `make check` on the sources of this
-commit (2026-12-24), at the corners named; signoff/pending lists each row not yet met with its figure.
+Figures come from the schematic (no block is drawn yet) and from the CI run of c362531 on a clean clone,
+whose sources this commit keeps (2026-12-24), at the corners named; signoff/pending lists each row not
+yet met with its figure.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
@@ -132,11 +133,13 @@ the offset bench without mismatch at tt) is -0.07% FS, PW 13.993 clocks.
 
 The whole-circuit benches take time steps of up to 100 ns. A check of the offset deck without mismatch at
 tt, rerun with a 20 ns step, moved its reading by 0.02% FS; the same check of one mismatch sample moved it by
-0.21% FS (own ngspice runs, doc/offset.md).
+0.21% FS (own ngspice runs, doc/offset.md). A single frame can read up to 0.06 clocks (0.6% FS) off when the
+comparator's set-reset latch trips a time step early; the convert run at tt read frames 3 and 6 at 19.057 and
+4.057 clocks, against 18.995 and 4.019 at reltol 1e-4 (doc/design_notes.md).
 
-`make check` took 2025 s of wall time on 8 cores and 13651 CPU-s (228 minutes) of user time, nearly all of
-it ngspice, over the budget of 150 CPU minutes; signoff/pending gives the breakdown. The logic bench took 26
-CPU minutes of it, the whole-circuit power deck 3.5.
+That run (`.ci/run`, empty HOME) took 1875 s of wall time on 8 cores and 12271 CPU-s (205 minutes) of user
+time, nearly all of it ngspice, over the budget of 150 CPU minutes; signoff/pending gives the breakdown and doc/design_notes.md the attempts. The logic bench
+runs with device bypass, and the comparator block bench's mismatch samples stop after frame 1.
 
 ## Set-up
 

@@ -395,5 +395,7 @@ convert deck at tt against 385 CPU-s (own ngspice runs):
    reltol 1e-4 took the same time points as trtol 7. None taken.
 Taken: device bypass in the logic bench, 17% less CPU with its figures unchanged (doc/views.md), and the
 comparator block bench's mismatch samples stop after frame 1, which holds the row's figure (half the CPU
-time of a sample). With both, the CI run of e31882f took 163 CPU minutes. The rest stays open: the budget allows about 40
-CPU-s a whole-circuit frame, and the clock alone costs about 37.
+time of a sample). With both, the CI run of c362531 took 205 CPU minutes; that of e31882f, which also had
+the 20 fF comparator loads of the previous note, took 163, since a latch that trips early costs rejected
+steps too. The rest stays open: the budget allows about 40 CPU-s a whole-circuit frame, and the clock alone
+costs about 37.

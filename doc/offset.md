@@ -42,3 +42,7 @@ step, the PW edges landed on the step grid, and the offset deck without mismatch
 decision chain, whose internal nodes carry less charge than the step control's charge tolerance; a 20 ns
 step costs 1.7 times the CPU time of every whole-circuit run and is not taken, so the offset row's sigma
 holds that much step noise.
+Probing a convert run showed the mechanism: the set-reset latch can trip a step early while o is still
+0.3 V above its threshold, because o and ob carry less charge than the step control's tolerance. Loading
+them with 20 fF removed the step noise but doubled the comparator's mismatch spread, so it was not kept
+(doc/design_notes.md).
