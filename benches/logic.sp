@@ -100,7 +100,7 @@ XCOCODEQ1 c_codeq1_o 0 0 VDD VDD c_codeq1 sky130_fd_sc_hd__buf_1
 XCOCODEQ0 c_codeq0_o 0 0 VDD VDD c_codeq0 sky130_fd_sc_hd__buf_1
 
 * KLU takes a third less CPU time than the default solver here, at the same time steps. Device bypass
-* saves another fifth and moved no figure by more than 2 ps or 0.1 nW at tt.
+* saves another 17% and moved no figure by more than 2 ps or 0.1 nW at tt.
 .options klu bypass=1
 .control
 set num_threads=1

@@ -373,8 +373,8 @@ not follow them near the trip. Tried (own runs, convert at tt against the reltol
 2. 20 fF MIM on o, ob, q and qb: widths within 0.01 clocks at the old CPU time, but the comparator's delay grew
    from 1.47 to 1.84 us and comparator_offset rose from -0.87..+0.74 to -1.66..+1.52% FS (CI run of e31882f),
    over its 1% share; whole-circuit offset 2.27% FS, was 1.98. 10 fF on o and ob gave -1.35..+1.17.
-3. 20 or 50 fF on q and qb alone: comparator_offset met (-0.92..+0.73 at 50 fF), but widths still up to 0.034
-   and 0.055 clocks off.
+3. 20 or 50 fF on q and qb alone: comparator_offset met (-0.89..+0.72 and -0.92..+0.73), but widths still up
+   to 0.034 and 0.055 clocks off (the 20 fF width run with ideal capacitors, the others with MIM).
 4. Output-stage sources XMS1 and XMS2 at 4 times the area with the 20 fF loads: comparator_offset
    -2.52..+1.07, a nominal rise less fall delay of -125 ns.
 Fix: not found. The comparator stays as it was, and the whole-circuit figures keep this step noise of up to

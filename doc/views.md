@@ -54,7 +54,8 @@ Power bench at tt, schematic of every block, from `make check` on the sources of
   whole-circuit deck with the co-simulated sequencer (own run of the offset deck), so it stays in the logic
   bench alone.
 - Device bypass (`.options bypass=1`) cut the logic bench from about 1160 to 960 CPU-s (own runs at tt on the
-  sources of the commit of this note). logic_edge_error_ns read 2.897 against 2.896, logic_pw_error_ns 1.101
+  sources of the commit of this note; the 1160 is the power bench's 1369 CPU-s less about 210 for its
+  whole-circuit deck). logic_edge_error_ns read 2.897 against 2.896, logic_pw_error_ns 1.101
   against 1.103, and power_uw 9.9888 in both. In the whole-circuit decks bypass is not used: it made the
   comparator trip a time step early (doc/design_notes.md).
 
