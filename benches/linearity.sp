@@ -22,8 +22,12 @@ VCPAR CPAR 0 10
 VRATIO RATIO 0 PWL(0 0.25 {tstep+tframe} 0.25 {tstep+tframe+10n} 0
 + {tstep+2*tframe} 0 {tstep+2*tframe+10n} -0.25)
 
+* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
+* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+.options chgtol=1e-15
 .control
 set num_threads=1
+set xtrtol=7
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 tran 100n $&tstop
 wrdata linearity.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)

@@ -21,8 +21,12 @@ RCODE0 CODE0 0 10k
 VRATIO RATIO 0 0.25
 VCPAR CPAR 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10)
 
+* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
+* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+.options chgtol=1e-15
 .control
 set num_threads=1
+set xtrtol=7
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 tran 100n $&tstop

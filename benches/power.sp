@@ -23,8 +23,12 @@ RCODE0 CODE0 0 10k
 VRATIO RATIO 0 0
 VCPAR CPAR 0 5
 
+* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
+* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+.options chgtol=1e-15
 .control
 set num_threads=1
+set xtrtol=7
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) i(v.xh.vsup)
 tran 100n $&tstop 0 $&tmax
 wrdata power.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) i(v.xh.vsup)

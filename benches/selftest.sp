@@ -26,8 +26,12 @@ CPADP PLATE 0 1p
 CPAD1 SNS1 0 1p
 CPAD2 SNS2 0 1p
 
+* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
+* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+.options chgtol=1e-15
 .control
 set num_threads=1
+set xtrtol=7
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 tran 100n $&tstop
 wrdata selftest.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)

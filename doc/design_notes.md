@@ -377,8 +377,33 @@ not follow them near the trip. Tried (own runs, convert at tt against the reltol
    to 0.034 and 0.055 clocks off (the 20 fF width run with ideal capacitors, the others with MIM).
 4. Output-stage sources XMS1 and XMS2 at 4 times the area with the 20 fF loads: comparator_offset
    -2.52..+1.07, a nominal rise less fall delay of -125 ns.
-Fix: not found. The comparator stays as it was, and the whole-circuit figures keep this step noise of up to
-0.06 clocks (0.6% FS) in a single frame.
+5. Output stage at four times the current (four source units, twenty sink copies a side) with 20 fF on o
+   and ob: the convert run at tt read every frame within 0.0005 clocks of its ideal width at trtol 7 (next
+   note), and comparator_offset was -0.79..+0.66% FS. But e and d drive twenty copies each, the delay grew
+   from 1.28-1.77 to 1.75-2.57 us over the samples, and the first converting frame of the linearity run at
+   slow_cold clipped at 28.5 clocks: CMP fell only after the start of B and PW ran from there.
+6. Twenty sinks of w=0.5 l=1, for the old gate load: comparator_offset -1.72..+1.55. Quarter-length sinks:
+   the comparator never tripped. Twice the current (two source units, ten copies) with 10 fF:
+   comparator_offset -0.74..+0.63 and delay 1.47-2.10 us, but its linearity runs still moved by up to 0.07
+   clocks between charge tolerances of 1e-14 and 1e-15.
+Fix: a charge tolerance of 1e-15 with trtol 7 in the whole-circuit decks (next note); the comparator stays
+as it was.
+
+Reference runs at reltol 1e-4 and a charge tolerance of 1e-16 (trtol 1, 15 to 34 CPU minutes each, own
+ngspice runs) against the decks' old settings (trtol 1, 1e-14) and the new ones (trtol 7, 1e-15), widths in
+clocks:
+
+| run | reference | old settings | new settings |
+|---|---|---|---|
+| convert tt, frames 1-7 | 8.9948 14.0064 19.0010 23.9947 28.5003 4.0179 0.9994 | 8.9933 13.9932 19.0567 23.9932 28.5000 4.0571 1.0001 | 9.0004 14.0005 19.0009 24.0005 28.5004 4.0005 0.9995 |
+| linearity tt | 24.0451 14.0244 4.0275 | 24.0571 14.0571 4.0571 | 24.0661 14.0005 4.0005 |
+| linearity slow_cold | 24.0284 14.0062 4.1780 | 24.0345 14.0337 4.1863 | 24.0529 13.9855 4.1979 |
+| linearity fast_hot | 24.1155 14.0244 4.0322 | 24.0649 14.0597 4.0603 | 24.1302 14.0000 4.0510 |
+| offset, sample 19 | 14.0511 | 14.0571 | 14.0192 |
+
+The new settings stay within 0.032 clocks of the reference, the old ones within 0.056. Neither resolves the
+0.5% FS (0.05 clock) nonlinearity limit with margin: by the reference, nonlinearity is 0.12% FS at tt, 0.98
+at slow_cold and 0.49 at fast_hot, where the old settings printed 0.00, 0.77 and 0.03.
 
 ## Whole-circuit benches over the CPU budget
 Case: `make check` took 228 CPU minutes against 150. Each clock edge costs about 24 time points in its first
@@ -399,3 +424,18 @@ time of a sample). With both, the CI run of c362531 took 205 CPU minutes; that o
 the 20 fF comparator loads of the previous note, took 163, since a latch that trips early costs rejected
 steps too. The rest stays open: the budget allows about 40 CPU-s a whole-circuit frame, and the clock alone
 costs about 37.
+
+Cause found later: ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE
+device ("Reducing trtol to 1 for xspice 'A' devices"), and `.options trtol` is overridden too, which is why
+attempt 3 changed nothing; the control variable xtrtol sets the value kept. Convert deck at tt, own ngspice
+runs side by side:
+4. `set xtrtol=7`: 251 CPU-s against 517, but frames 2 and 6 read 0.065 and 0.047 clocks long (the step
+   noise of the previous note). With a charge tolerance of 1e-15 as well: 362 CPU-s, widths as in the table
+   of the previous note. With device bypass on top: 260 CPU-s, frames off by up to 0.08 clocks.
+5. A step cap of 200 ns with a 200 ns co-simulation delay, on attempt 4: 400 CPU-s. KLU: the transient
+   stalled (6178 points in 558,000 iterations). The bench clock from an XSPICE oscillator through a
+   dac_bridge into the same kit buffer: 5% fewer time points. None taken.
+6. xtrtol 7 in the logic bench: a flop of the transistor view took its clock edge one clock late (RST 1564 ns
+   off the co-simulated view), so the logic bench keeps trtol 1.
+Taken: attempt 4 with the charge tolerance of 1e-15 in every whole-circuit deck, 30% less CPU time and closer
+to the reference than before.
