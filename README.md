@@ -91,29 +91,29 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of c362531 on a clean clone,
+Figures come from the schematic (no block is drawn yet) and from the CI run of 26ebd49 on a clean clone,
 whose sources this commit keeps (2026-12-24), at the corners named; signoff/pending lists each row not
 yet met with its figure.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| function_typical | at most 5% FS | 0.57 | | | yes |
-| function | at most 5% FS | 0.57 | 0.57 | 0.63 | yes |
+| function_typical | at most 5% FS | 0.01 | | | yes |
+| function | at most 5% FS | 0.01 | 0.66 | 0.57 | yes |
 | single_pulse | 0 frames | 0 | 0 | 0 | yes |
 | overrange_clip | 0 frames | 0 | 0 | 0 | yes |
-| zero_error | at most 0.5% FS | 0.07 | 0.34 | 0.01 | yes |
-| selftest_code0 | at most 5% FS | 0.07 | 0.10 | 0.01 | yes |
-| selftest_code1 | at most 5% FS | 0.20 | 0.35 | 0.12 | yes |
-| selftest_code2 | at most 5% FS | 0.14 | 0.15 | 0.07 | yes |
-| selftest_code3 | at most 5% FS | 1.16 | 1.70 | 1.27 | yes |
-| nonlinearity | at most 0.5% FS | 0.00 | 0.77 | 0.03 | no |
-| parasitic_shift | at most 0.5% FS | 0.00 | 2.77 | 0.04 | no |
-| offset | 3 sigma at most 3% FS | 1.98 (20 samples: mean 0.14, sigma 0.62) | | | yes |
+| zero_error | at most 0.5% FS | 0.00 | 0.14 | 0.01 | yes |
+| selftest_code0 | at most 5% FS | 0.00 | 0.14 | 0.15 | yes |
+| selftest_code1 | at most 5% FS | 0.03 | 0.15 | 0.19 | yes |
+| selftest_code2 | at most 5% FS | 0.03 | 0.39 | 0.19 | yes |
+| selftest_code3 | at most 5% FS | 0.95 | 2.26 | 1.29 | yes |
+| nonlinearity | at most 0.5% FS | 0.33 | 1.41 | 0.90 | no |
+| parasitic_shift | at most 0.5% FS | 0.00 | 3.43 | 0.60 | no |
+| offset | 3 sigma at most 3% FS | 1.71 (20 samples: mean 0.23, sigma 0.50) | | | yes |
 | comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes |
 | stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes |
 | stability_cm | at least 45 deg | 85.15 | 85.20 | 85.25 | yes |
-| startup | at most 3 frames | 3 | 3 | 4 | no |
+| startup | at most 3 frames | 3 | 4 | 3 | no |
 | servo_update_charge | at most 0.3 fC | 0.094 | 0.191 | 0.128 | yes |
 | power | at most 15 uW | 9.99 | | | yes |
 | power_stretch | at most 8 uW | 9.99 | | | no (stretch) |
@@ -126,20 +126,25 @@ at tt are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65
 at every corner with its contributors. doc/offset.md breaks the offset down.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
-benches for each frame. In the convert run it stays within 0.30% at tt, 0.59% at slow_cold and 0.91% at
-fast_hot from the first converting frame, except -1.04% in the slow_cold frame at r = -0.4; the update gain
-on the ramp generator's block bench is 0.72, 0.71 and 0.70. The zero error of the demo frame (`make demo`,
-the offset bench without mismatch at tt) is -0.07% FS, PW 13.993 clocks.
+benches for each frame. In the convert run it stays within 0.23% at tt, 1.00% at slow_cold (-0.998% in the
+frame at r = -0.4) and 0.87% at fast_hot from the first converting frame, and in the parasitic run within
+0.21, 0.37 and 0.72%; the update gain on the ramp generator's block bench is 0.72, 0.71 and 0.70. The zero error of the demo frame (`make demo`,
+the offset bench without mismatch at tt) is 0.005% FS, PW 14.000 clocks.
 
-The whole-circuit benches take time steps of up to 100 ns. A check of the offset deck without mismatch at
-tt, rerun with a 20 ns step, moved its reading by 0.02% FS; the same check of one mismatch sample moved it by
-0.21% FS (own ngspice runs, doc/offset.md). A single frame can read up to 0.06 clocks (0.6% FS) off when the
-comparator's set-reset latch trips a time step early; the convert run at tt read frames 3 and 6 at 19.057 and
-4.057 clocks, against 18.995 and 4.019 at reltol 1e-4 (doc/design_notes.md).
+The whole-circuit benches take time steps of up to 100 ns. ngspice lowers its truncation tolerance trtol
+from 7 to 1 whenever a circuit holds an XSPICE device, so the decks set it back to 7 (`set xtrtol=7`) and
+take a charge tolerance of 1e-15, which lets the step control follow the comparator's fF decision nodes. In
+reference runs at reltol 1e-4 and a charge tolerance of 1e-16 (own ngspice runs of the convert deck at tt,
+the linearity deck at all three corners and one offset sample), every width of these settings lay within
+0.032 clocks (0.32% FS) of the reference, where the old settings (trtol 1, 1e-14) were off by up to 0.056.
+That is still no margin on the 0.5% FS nonlinearity limit: by the reference runs nonlinearity is 0.12% FS
+at tt, 0.98 at slow_cold and 0.49 at fast_hot (doc/design_notes.md gives the widths).
 
-That run (`.ci/run`, empty HOME) took 1875 s of wall time on 8 cores and 12271 CPU-s (205 minutes) of user
-time, nearly all of it ngspice, over the budget of 150 CPU minutes; signoff/pending gives the breakdown and doc/design_notes.md the attempts. The logic bench
-runs with device bypass, and the comparator block bench's mismatch samples stop after frame 1.
+That run (`.ci/run`, empty HOME) took 1495 s of wall time on 8 cores and 9919 CPU-s (165 minutes) of user
+time, nearly all of it ngspice, over the budget of 150 CPU minutes; the run of c362531 with the old step
+settings took 205 minutes. signoff/pending gives the breakdown and doc/design_notes.md the attempts. The
+logic bench keeps trtol 1 and runs with device bypass, and the comparator block bench's mismatch samples
+stop after frame 1.
 
 ## Set-up
 
@@ -156,7 +161,7 @@ scripts/plot_conversion.py, which needs matplotlib.
 ![integrator output and PW](doc/conversion.png)
 
 The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on the
-sources of this commit), PW 13.993 clocks; the run stops after the PW fall.
+sources of this commit), PW 14.000 clocks; the run stops after the PW fall.
 
 ## Layout of the repository
 

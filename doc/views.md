@@ -31,20 +31,19 @@ frame in either view.
 
 ## Results
 
-Power bench at tt, schematic of every block, from `make check` on the sources of the commit of this note
-(2026-12-24).
+Power bench at tt, schematic of every block, from the clean-clone CI run of 26ebd49 (2026-12-24).
 
 | figure | value |
 |---|---|
-| power_uw | 9.989 |
-| whole_circuit_power_uw | 9.256 |
+| power_uw | 9.990 |
+| whole_circuit_power_uw | 9.257 |
 | logic_core_supply_power_uw | 0.622 |
 | logic_core_input_power_uw | 0.111 |
-| whole_circuit_pw_clocks | 13.993 |
-| logic_edge_error_ns | 2.90 (SMP2) |
+| whole_circuit_pw_clocks | 14.000 |
+| logic_edge_error_ns | 2.90 (RST) |
 | logic_pw_error_ns | 1.10 |
 | PW width, transistor and co-simulated | 22094.41 and 22095.51 ns |
-| CPU, power.sp and logic.sp | 211 and 1574 CPU-s |
+| CPU, power.sp and logic.sp | 143 and 1174 CPU-s |
 
 - Every edge of the co-simulated view, less its 100 ns, came 1.4 to 2.9 ns after the transistor view's, over
   129 edges: the functional models' unit delay of 1 ns a cell.
