@@ -8,7 +8,7 @@ YOSYS ?= yosys
 SEQ = build/seq
 SEQ_PORTS = VDD VSS CLK RSTN TEST CODE1 CODE0 CMP RST AZ S1P S2P S2N SRV SMP1 SMP2 UPD RSTH UP DN PLATE_CTL PW SYNC TESTQ CODEQ1 CODEQ0
 
-.PHONY: seq test check demo plot views views-slow-cold views-step
+.PHONY: seq test check demo plot views views-slow-cold views-step crossings
 
 seq: $(SEQ)/sequencer.spice $(SEQ)/sequencer_gates.spice $(SEQ)/sequencer_cosim
 
@@ -68,3 +68,14 @@ views-slow-cold: seq
 
 views-step: seq
 	signoff sim signoff/ingcap.toml power --corner tt --at step_max=50n --out build/views/step50
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench at five process, supply and temperature crossings, nominal devices, then
+# the convert bench at the two that came out worst; doc/crossings.md records the results.
+CROSSINGS = ss_0c_1v98,ff_70c_1v62,ss_70c_1v62,ss_0c_1v62_rclow,ff_70c_1v98_rchigh
+CROSSINGS_CONVERT ?= ss_70c_1v62,ss_0c_1v62_rclow
+
+crossings: seq
+	signoff sim signoff/crossings/ingcap.toml stability noise block_rampgen block_comparator \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
+	signoff sim signoff/crossings/ingcap.toml convert --corner $(CROSSINGS_CONVERT) --out build/crossings/convert

@@ -11,9 +11,9 @@
 .csparam tstop={tf0+7*tframe+48*tclk}
 
 XH VDD IBIAS supply
-XC VDD CLK clock
+XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
-XS PLATE SNS1 SNS2 RATIO CPAR sensor
+XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
@@ -27,12 +27,12 @@ VRATIO RATIO 0 PWL(0 -0.125 {tstep+tframe} -0.125 {tstep+tframe+10n} 0
 + {tstep+5*tframe} 0.32 {tstep+5*tframe+10n} -0.25
 + {tstep+6*tframe} -0.25 {tstep+6*tframe+10n} -0.4)
 
-* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
-* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
+* so that the comparator's latch is followed (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 tran 100n $&tstop

@@ -10,9 +10,9 @@
 .csparam tstop={tf0+3*tframe+50*tclk}
 
 XH VDD IBIAS supply
-XC VDD CLK clock
+XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
-XS PLATE SNS1 SNS2 RATIO CPAR sensor
+XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
@@ -22,12 +22,12 @@ VCPAR CPAR 0 10
 VRATIO RATIO 0 PWL(0 0.25 {tstep+tframe} 0.25 {tstep+tframe+10n} 0
 + {tstep+2*tframe} 0 {tstep+2*tframe+10n} -0.25)
 
-* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
-* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
+* so that the comparator's latch is followed (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 tran 100n $&tstop
 wrdata linearity.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)

@@ -100,10 +100,12 @@ XCOCODEQ1 c_codeq1_o 0 0 VDD VDD c_codeq1 sky130_fd_sc_hd__buf_1
 XCOCODEQ0 c_codeq0_o 0 0 VDD VDD c_codeq0 sky130_fd_sc_hd__buf_1
 
 * KLU takes a third less CPU time than the default solver here, at the same time steps. Device bypass
-* saves another 17% and moved no figure by more than 2 ps or 0.1 nW at tt.
+* saves another 17% and moved no figure by more than 2 ps or 0.1 nW at tt. trtol 3, where XSPICE devices
+* would set 1, saves a quarter more; at 7 a transistor-view flop took its clock edge one clock late.
 .options klu bypass=1
 .control
 set num_threads=1
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(VDD) i(VCORE) i(VING) i(VINC) v(xc.unknown)

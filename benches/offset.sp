@@ -6,9 +6,9 @@
 
 
 XH VDD IBIAS supply
-XC VDD CLK clock
+XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
-XS PLATE SNS1 SNS2 RATIO CPAR sensor
+XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
@@ -20,12 +20,12 @@ VCPAR CPAR 0 5
 * Stop after the PW fall of frame 1 (clock 52 at r = 0).
 .csparam tstop={tf0+tframe+55*tclk}
 
-* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
-* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
+* so that the comparator's latch is followed (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(xdut.outp) v(xdut.outn)
 tran 100n $&tstop
 wrdata offset.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(xdut.outp)-v(xdut.outn)

@@ -1,32 +1,36 @@
-* ingcap +FS reading as the parasitic steps from 0 to 10 pF
+* ingcap +FS reading as the parasitics step from 0 to 10 pF, alike and apart
 .include top/ingcap.spice
 .include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/sensor.spice
 
-* The parasitic steps at clock 62 of frame 1, while the sense nodes float. The run ends at clock
-* 60.5 of frame 2, after its PW fall (clock 57 at +FS, and 60 at the latest, where PW is clipped).
+* Parasitics of SNS1 and SNS2 in pF: 0 and 0 in frame 1, 10 and 10 in frame 2, 0 and 10 in frame 3,
+* 10 and 0 in frame 4. Each step falls at clock 62 of the frame before, while the sense nodes float. The
+* run ends at clock 60.5 of frame 4, after its PW fall (clock 57 at +FS, and 60 at the latest, where PW is
+* clipped).
 .param tstep={tf0+62*tclk}
-.csparam tstop={tf0+2*tframe+60.5*tclk}
+.csparam tstop={tf0+4*tframe+60.5*tclk}
 
 XH VDD IBIAS supply
-XC VDD CLK clock
+XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
-XS PLATE SNS1 SNS2 RATIO CPAR sensor
+XS PLATE SNS1 SNS2 RATIO CPAR1 CPAR2 sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
 RCODE1 CODE1 0 10k
 RCODE0 CODE0 0 10k
 VRATIO RATIO 0 0.25
-VCPAR CPAR 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10)
+VCPAR1 CPAR1 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10 {tstep+2*tframe} 10 {tstep+2*tframe+10n} 0
++ {tstep+3*tframe} 0 {tstep+3*tframe+10n} 10)
+VCPAR2 CPAR2 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10 {tstep+3*tframe} 10 {tstep+3*tframe+10n} 0)
 
-* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
-* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
+* so that the comparator's latch is followed (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 tran 100n $&tstop

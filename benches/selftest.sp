@@ -11,7 +11,7 @@
 .csparam tstop={tf0+6*tframe+50*tclk}
 
 XH VDD IBIAS supply
-XC VDD CLK clock
+XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
@@ -26,12 +26,12 @@ CPADP PLATE 0 1p
 CPAD1 SNS1 0 1p
 CPAD2 SNS2 0 1p
 
-* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
-* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
+* so that the comparator's latch is followed (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 tran 100n $&tstop
 wrdata selftest.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)

@@ -14,7 +14,7 @@
 XH VDD IBIAS supply
 XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
-XS PLATE SNS1 SNS2 RATIO CPAR sensor
+XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd} {treset} {vdd} {treset+10n} 0 {treset+3*tclk} 0 {treset+3*tclk+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
@@ -23,12 +23,12 @@ RCODE0 CODE0 0 10k
 VRATIO RATIO 0 0.25
 VCPAR CPAR 0 5
 
-* Keep ngspice's default trtol of 7, which XSPICE devices would lower to 1, and take the step control
-* down to fF nodes, so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
+* so that the comparator's latch is followed (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 tran 100n $&tstop
 wrdata startup.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)

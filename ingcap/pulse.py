@@ -245,14 +245,18 @@ def figures(kind, records, expect):
             error = error_pct_fs(need_width(records, key), expect[key])
             lines.append(f"code{code}_error_pct_fs = {abs(error):.4f}")
     elif kind == "parasitic":
-        if len(expect) != 2:
-            raise MeasureError("parasitic needs two frames: 0 pF, then 10 pF")
-        low, high = sorted(expect)
-        shift = error_pct_fs(need_width(records, high), expect[high]) - error_pct_fs(need_width(records, low), expect[low])
-        lines.append(f"shift_pct_fs = {abs(shift):.4f}")
-        for name, key in (("cp0", low), ("cp10", high)):
+        # The first frame has no parasitic; every later one is judged against it.
+        if len(expect) < 2:
+            raise MeasureError("parasitic needs a frame at 0 pF and at least one with parasitics")
+        base, *others = sorted(expect)
+        reference = error_pct_fs(need_width(records, base), expect[base])
+        shifts = [error_pct_fs(need_width(records, key), expect[key]) - reference for key in others]
+        for key, shift in zip(others, shifts):
+            lines.append(f"shift_pct_fs_frame{key[1]} = {shift:.4f}")
+        lines.append(f"shift_pct_fs = {abs(worst(shifts)):.4f}")
+        for key in sorted(expect):
             if "servo_na" in records[key]:
-                lines.append(f"servo_current_na_{name} = {records[key]['servo_na']:.3f}")
+                lines.append(f"servo_current_na_frame{key[1]} = {records[key]['servo_na']:.3f}")
     elif kind == "startup":
         keys = sorted(expect)
         settled = need_width(records, keys[-1])

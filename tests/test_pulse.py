@@ -191,6 +191,14 @@ def test_parasitic_shift_is_a_magnitude(widths):
     assert figure(lines, "shift_pct_fs") == pytest.approx(1.0, abs=1e-6)
 
 
+def test_parasitic_shift_takes_the_worst_frame():
+    widths = {(0, 1): 24.0, (0, 2): 24.02, (0, 3): 23.93, (0, 4): 24.05}
+    records = {key: {"count": 1, "width": width} for key, width in widths.items()}
+    lines = pulse.figures("parasitic", records, dict.fromkeys(widths, 0.25))
+    assert figure(lines, "shift_pct_fs") == pytest.approx(0.7, abs=1e-6)
+    assert figure(lines, "shift_pct_fs_frame3") == pytest.approx(-0.7, abs=1e-6)
+
+
 @pytest.mark.parametrize("codes", [(4.1, 10.6667, 17.3333, 24.0), (4.0, 10.6667, 17.3333, 23.9)])
 def test_selftest_codes_in_order(codes):
     expect = {(0, 3): -0.25, (0, 4): -1 / 12, (0, 5): 1 / 12, (0, 6): 0.25}

@@ -21,6 +21,16 @@ RCLK ck ckb 1k
 XCKB ckb 0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_2
 .ends clock
 
+* Benches that judge a conversion start the clock eight clocks before RSTN rises: while RSTN is low the
+* sequencer's outputs do not move with the clock, and each clock edge costs about 24 time points. The
+* synchronisers without reset are filled by then; the startup bench keeps the clock from time zero.
+.param tclk_on={tclk0+36*tclk}
+.subckt clock_late VDD CLK
+VCLK ck 0 PULSE(0 {vdd} {tclk_on} 2n 2n {tclk/2-2n} {tclk})
+RCLK ck ckb 1k
+XCKB ckb 0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_2
+.ends clock_late
+
 * The transistor-level sequencer needs its clock edge in ten PULSE segments of 200 ps: PULSE corners
 * are breakpoints in every period, so ngspice never steps across an edge. A bare 2 ns edge, or a
 * repeated PWL (whose breakpoints ngspice drops in some periods), let the kit's flip-flops race through.

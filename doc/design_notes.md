@@ -439,3 +439,36 @@ runs side by side:
    off the co-simulated view), so the logic bench keeps trtol 1.
 Taken: attempt 4 with the charge tolerance of 1e-15 in every whole-circuit deck, 30% less CPU time and closer
 to the reference than before.
+
+The CI run of 26ebd49 with attempt 4 still took 165 CPU minutes. The same offset deck (nominal devices, tt)
+took 110 to 124 CPU-s alone, 128 to 134 two at a time, 129 to 144 four at a time and 137 to 158 eight at a
+time, so a full machine adds about a third to the user time and the host's own load moves it by a tenth.
+Further attempts, own runs:
+7. The benches that judge a conversion start the bench clock eight clocks before RSTN rises (`clock_late`
+   in benches/include/harness.spice); while RSTN is low no sequencer output moves with the clock. An offset
+   sample took 13324 time points against 14647 and read 13.9992 clocks against 14.0005. The startup bench
+   keeps the clock from time zero, so the power-up with a running clock is still simulated.
+8. `set xtrtol=14` on attempt 7: an offset sample took 83 CPU-s against 117 side by side, the convert deck
+   at tt 222 against 316. Against the reference runs of the table above, the convert widths at tt lie within
+   0.017 clocks (trtol 7 on attempt 7: 0.017) and the linearity widths within 0.059 at slow_cold (trtol 7:
+   0.050); neither setting resolves the step noise of the next note.
+9. `set xtrtol=3` in the logic bench: 859 CPU-s against about 1140, view_edges 4.54 ns and view_pw 2.01 ns
+   (were 2.90 and 1.10).
+Taken: attempt 7 in every whole-circuit deck but the startup bench, attempt 8 in all of them, and attempt 9.
+
+## Widths snap to the time grid at the comparator's edge
+Case: with trtol 14 the parasitic run at fast_hot read 24.06474 clocks in three of its four frames and
+24.00074 in the other, and every +FS width of the linearity and parasitic runs at the three corners read
+either 24.0005 to 24.0007 or 24.0647 clocks. Cause: CMP falls from VDD to 0.15 V within one accepted 100 ns
+step, and the co-simulated sequencer takes the edge at that step's end (own run of the parasitic deck at
+fast_hot with r = 0.2475 and CMP saved: the whole edge lies in the step from 666.202 to 666.302 us). The
+comparator's slow approach to its trip point gives the step control nothing to see, as the comparator note
+above found, so PW falls on a point of the step grid: the doubling tail after a clock edge or the 100 ns cap
+between edges. That run read 23.93674 clocks in all four frames, 57 ns past the ideal 23.9; with a 50 ns step
+cap the +FS frames at fast_hot read 24.0645, 24.0328, 23.9688 and 24.0008, on a 50 ns grid, for 28% more
+time points. With trtol 1 (2.7 times the time points) the r = 0.2475 frames read 23.956, 23.930, 23.884 and
+23.884: the frames do differ by up to 0.07 clocks, which trtol 14 hides. Gear moved the widths to 23.968,
+23.928, 23.861 and 23.866 at 1.2 times the points. So each width carries a quantisation of up to one time step
+(0.064 clocks, 0.64% FS), which is the step noise of the earlier notes. Fix: not found yet. A step cap near
+the crossing alone, or a crossing the step control can see, would remove it without the cost of a small cap
+everywhere; the nonlinearity, parasitic_shift and startup rows stay pending until then.

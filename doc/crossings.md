@@ -1,0 +1,56 @@
+# Crossings
+
+`make crossings` runs the shortest bench of each block at five crossings of process, supply, temperature
+and the resistor and capacitor corners, with nominal devices, and then the convert bench at the two that
+came out worst. The crossings are corners of signoff/crossings/ingcap.toml, which includes the sign-off
+configuration; CI does not run them. Figures are from the schematic, in the run of `make crossings` on the
+sources of this commit (2026-12-24). The blocks without a bench of their own (bias generator, excitation,
+test bank) act in the noise, stability and convert benches.
+
+| crossing | process | VDD | temp | res, cap |
+|---|---|---|---|---|
+| ss_0c_1v98 | ss | 1.98 V | 0 C | typical |
+| ff_70c_1v62 | ff | 1.62 V | 70 C | typical |
+| ss_70c_1v62 | ss | 1.62 V | 70 C | typical |
+| ss_0c_1v62_rclow | ss | 1.62 V | 0 C | low |
+| ff_70c_1v98_rchigh | ff | 1.98 V | 70 C | high |
+
+## Block benches
+
+| bench | figure | limit | ss_0c_1v98 | ff_70c_1v62 | ss_70c_1v62 | ss_0c_1v62_rclow | ff_70c_1v98_rchigh |
+|---|---|---|---|---|---|---|---|
+| stability | differential phase margin | at least 60 deg | 86.64 | 87.26 | 86.85 | 86.48 | 87.41 |
+| stability | common-mode phase margin | at least 45 deg | 84.79 | 85.51 | 85.05 | 84.64 | 85.74 |
+| noise | input noise (.noise estimate) | at most 2 fF rms | 1.62 | **2.11** | **2.13** | **2.06** | 1.66 |
+| block_rampgen | update charge | at most 0.3 fC | stopped | 0.157 | stopped | stopped | stopped |
+| block_comparator | PW error of the nominal comparator | within 1% FS (3 sigma) | -0.048 | -0.089 | -0.129 | -0.161 | -0.047 |
+
+Noise misses at all three 1.62 V crossings. At ss_70c_1v62 its terms are OTA 1.31, reset 0.73, comparator
+1.17, ramp 0.69 and held current 0.66 fF: the signal scales with the excitation, which is VDD, so every
+voltage-noise term grows as the supply falls, and at 70 C kT grows too. slow_cold (1.62 V at 0 C) reads
+1.88 fF in CI. Not mended yet; it stands in signoff/pending.
+
+The ramp generator's block bench stopped with 'timestep too small' at the SMP2 edge of its third
+calibration window (171.875 us) at four crossings. The same deck at ss_0c_1v98 with reltol 1e-4 in place of
+the bench's 1e-5 ran through and read 0.096 fC (own ngspice run), so the stop is numerical, in the bench's
+tight tolerance, and not a failure of the block; the bench needs its 1e-5 for the femtocoulomb figure at the
+sign-off corners. Not mended yet; it stands in signoff/pending.
+
+The comparator bench runs its nominal device only here (`--samples 0`), so its figure is the PW error of
+one nominal comparator, not the 3-sigma row.
+
+## Convert bench
+
+The convert bench ran at ss_70c_1v62, where the noise is highest, and at ss_0c_1v62_rclow, where both phase
+margins are lowest and the supply is lowest with the cold slow devices.
+
+| figure | limit | ss_70c_1v62 | ss_0c_1v62_rclow |
+|---|---|---|---|
+| worst error of the five in-range frames | at most 5% FS | 0.22 | 2.21 |
+| zero error | at most 0.5% FS | 0.21 | 0.01 |
+| frames without exactly one pulse | 0 | 0 | 0 |
+| over-range frames read inside full scale | 0 | 0 | 0 |
+| largest servo error from the first converting frame | within 1% | 0.75 | **-1.17** |
+
+At ss_0c_1v62_rclow the +FS frame read 23.779 clocks (-2.2% FS) and the servo error reached -1.17% in the
+frame at r = -0.4, beyond the servo's 1%; signoff/pending carries it under servo_equilibrium.
