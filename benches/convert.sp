@@ -29,13 +29,14 @@ VRATIO RATIO 0 PWL(0 -0.125 {tstep+tframe} -0.125 {tstep+tframe+10n} 0
 
 * Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
 * so that the comparator's latch is followed (doc/design_notes.md).
+* Cap the step at 50 ns: each width snaps to the step grid at the comparator's edge, by up to a step.
 .options chgtol=1e-15
 .control
 set num_threads=1
 set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
-tran 100n $&tstop
+tran 100n $&tstop 0 50n
 wrdata convert.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 .endc

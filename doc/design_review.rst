@@ -28,7 +28,8 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - One plate edge a frame in the servo window with both sense nodes fixed on INP; the mirror runs from
        before the edge to after the second sample, and the servo acts on the difference of two output samples
        10 T apart. Sense nodes move only in reset.
-     - parasitic bench (0 and 10 pF), which prints the servo current for each
+     - parasitic bench (0 and 10 pF on both sense nodes, then 0 and 10 pF apart both ways round), which
+       prints the servo current for each frame
    * - 2
      - A servo sample on the edge where I_S stops holds the amplifier's lag, so the servo settles 5 to 13%
        high and moves codes 00 and 11 and +FS by 8 to 13% FS.
@@ -121,9 +122,10 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - In co-simulation the flops stay unknown until the first clock edge at 15 us, while in silicon the
        asynchronous reset acts from about 0.6 V of supply.
      - start-up and every first frame
-     - The bench clock runs from time zero through a kit buffer on VDD, and a co-simulated run fails when any
-       sequencer output is unknown once VDD passes 90%.
-     - every co-simulated whole-circuit run
+     - The bench clock runs through a kit buffer on VDD, from time zero in the startup bench and from eight
+       clocks before RSTN rises in the benches that judge a conversion, and a co-simulated run fails when
+       any sequencer output is unknown once VDD passes 90%.
+     - every co-simulated whole-circuit run; the startup bench for the power-up with a running clock
    * - P2
      - With a settling frame before calibration, the start-up row (at most 3 frames) is met only if the first
        converting frame is already within 1% FS of its settled width, that is the servo within about 1% after

@@ -70,9 +70,10 @@ Every whole-circuit bench co-simulates the sequencer: its synthesized netlist ru
 functional models through ngspice's d_cosim (benches/include/sequencer_cosim.spice). Each input enters through
 a kit buffer and each output leaves through one, both in the top at transistor level, so no bridge touches an
 analog node, and d_cosim delays every output by 100 ns, which moves all controls and both PW edges together.
-The bench clock reaches the logic through a kit buffer on VDD from time zero, and a run fails when any
-sequencer output is unknown once VDD passes 90%. RSTN is held low for 70 us from the start of the supply
-ramp, the power-on time the biases need.
+The bench clock reaches the logic through a kit buffer on VDD, and a run fails when any sequencer output is
+unknown once VDD passes 90%. RSTN is held low for 70 us from the start of the supply ramp, the power-on time
+the biases need. In the startup bench the clock runs from time zero; the benches that judge a conversion
+start it eight clocks before RSTN rises, since no output moves with the clock while RSTN is low.
 
 The sequencer's transistor view (its kit cells at transistor level) runs only in the logic bench,
 benches/logic.sp, beside the co-simulated view on one bench clock, RSTN, TEST, CODE and CMP. CMP there is a
@@ -156,7 +157,13 @@ signed off; SIGNOFF OPEN means every failing item is on the pending list.
     make check    # builds the sequencer netlist, runs pytest, then signoff run on every configuration in signoff/
 
 `make plot` redraws doc/conversion.png (the integrator output and PW of the demo frame) with
-scripts/plot_conversion.py, which needs matplotlib.
+scripts/plot_conversion.py, which needs matplotlib. `make crossings` runs each block's bench at five
+crossings of process, supply and temperature outside CI, and the convert bench at two of them
+(doc/crossings.md).
+
+A planted fault is a patch in tests/faults/ that signoff's faults check applies to a copy of the project.
+comparator_cross_fingers.patch gives the comparator's input stage six cross-coupled fingers a side instead
+of four, so that it latches with hysteresis; it must fail comparator_offset.
 
 ![integrator output and PW](doc/conversion.png)
 
@@ -172,6 +179,6 @@ sources of this commit), PW 14.000 clocks; the run stops after the PW fall.
 | rtl/ | the sequencer and its Yosys script |
 | ingcap/ | Python: pulse-width measurement, noise figures, netlist converter |
 | benches/ | ngspice decks, one for each figure, and their shared includes |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| tests/ | pytest tests and their inputs in tests/cases/ |
+| signoff/ | the configuration, the copy of the locked limits, the pending list, and the crossings' configuration in signoff/crossings/ |
+| tests/ | pytest tests and their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review, design notes, datasheet figures |

@@ -469,6 +469,11 @@ cap the +FS frames at fast_hot read 24.0645, 24.0328, 23.9688 and 24.0008, on a 
 time points. With trtol 1 (2.7 times the time points) the r = 0.2475 frames read 23.956, 23.930, 23.884 and
 23.884: the frames do differ by up to 0.07 clocks, which trtol 14 hides. Gear moved the widths to 23.968,
 23.928, 23.861 and 23.866 at 1.2 times the points. So each width carries a quantisation of up to one time step
-(0.064 clocks, 0.64% FS), which is the step noise of the earlier notes. Fix: not found yet. A step cap near
-the crossing alone, or a crossing the step control can see, would remove it without the cost of a small cap
-everywhere; the nonlinearity, parasitic_shift and startup rows stay pending until then.
+(0.064 clocks, 0.64% FS), which is the step noise of the earlier notes. In the clean-clone CI run of e0ee3fa
+the r = 0 frame of the convert bench read 14.0648 clocks at slow_cold and fast_hot, so zero_error, met
+before, read 0.65% FS against 0.5, and the startup widths at fast_hot alternated between 24.0648 and
+23.9368, five frames. Fix for now: the convert, linearity and startup benches cap the step at 50 ns. In own
+runs the convert bench then read a zero error of 0.31% FS at slow_cold and 0.003 at fast_hot, and startup
+took 3 frames at slow_cold and 4 at fast_hot, its widths still 0.13 clocks apart. The cause stays: a step
+cap near the crossing alone, or a crossing the step control can see, would remove it without the cost of a
+small cap everywhere, and nonlinearity, parasitic_shift and startup stay pending until then.
