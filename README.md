@@ -92,60 +92,72 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of 26ebd49 on a clean clone,
+Figures come from the schematic (no block is drawn yet) and from the CI run of d1aeec6 on a clean clone,
 whose sources this commit keeps (2026-12-24), at the corners named; signoff/pending lists each row not
 yet met with its figure.
 
 | row | limit | tt | slow_cold | fast_hot | met |
 |---|---|---|---|---|---|
-| function_typical | at most 5% FS | 0.01 | | | yes |
-| function | at most 5% FS | 0.01 | 0.66 | 0.57 | yes |
+| function_typical | at most 5% FS | 0.33 | | | yes |
+| function | at most 5% FS | 0.33 | 0.63 | 0.33 | yes |
 | single_pulse | 0 frames | 0 | 0 | 0 | yes |
 | overrange_clip | 0 frames | 0 | 0 | 0 | yes |
-| zero_error | at most 0.5% FS | 0.00 | 0.14 | 0.01 | yes |
-| selftest_code0 | at most 5% FS | 0.00 | 0.14 | 0.15 | yes |
-| selftest_code1 | at most 5% FS | 0.03 | 0.15 | 0.19 | yes |
-| selftest_code2 | at most 5% FS | 0.03 | 0.39 | 0.19 | yes |
-| selftest_code3 | at most 5% FS | 0.95 | 2.26 | 1.29 | yes |
-| nonlinearity | at most 0.5% FS | 0.33 | 1.41 | 0.90 | no |
-| parasitic_shift | at most 0.5% FS | 0.00 | 3.43 | 0.60 | no |
-| offset | 3 sigma at most 3% FS | 1.71 (20 samples: mean 0.23, sigma 0.50) | | | yes |
+| zero_error | at most 0.5% FS | 0.01 | 0.31 | 0.00 | yes |
+| selftest_code0 | at most 5% FS | 0.01 | 0.01 | 0.01 | yes |
+| selftest_code1 | at most 5% FS | 0.23 | 0.04 | 0.68 | yes |
+| selftest_code2 | at most 5% FS | 0.23 | 0.62 | 0.74 | yes |
+| selftest_code3 | at most 5% FS | 1.29 | 2.22 | 1.29 | yes |
+| nonlinearity | at most 0.5% FS | 0.16 | 1.31 | 0.48 | no |
+| parasitic_shift | at most 0.5% FS | 0.00 | 3.49 | 0.64 | no |
+| offset | 3 sigma at most 3% FS | 1.51 (20 samples: mean 0.24, sigma 0.42) | | | yes |
 | comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes |
 | stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes |
 | stability_cm | at least 45 deg | 85.15 | 85.20 | 85.25 | yes |
-| startup | at most 3 frames | 3 | 4 | 3 | no |
+| startup | at most 3 frames | 3 | 3 | 4 | no |
 | servo_update_charge | at most 0.3 fC | 0.094 | 0.191 | 0.128 | yes |
-| power | at most 15 uW | 9.99 | | | yes |
-| power_stretch | at most 8 uW | 9.99 | | | no (stretch) |
-| view_edges | at most 20 ns | 2.90 | | | yes |
-| view_pw | at most 10 ns | 1.10 | | | yes |
+| power | at most 15 uW | 9.96 | | | yes |
+| power_stretch | at most 8 uW | 9.96 | | | no (stretch) |
+| view_edges | at most 20 ns | 4.54 | | | yes |
+| view_pw | at most 10 ns | 2.01 | | | yes |
 
-Power is 9.26 uW of the co-simulated whole circuit over its converting frame and 0.73 uW of the logic core
+Power is 9.24 uW of the co-simulated whole circuit over its converting frame and 0.73 uW of the logic core
 from the logic bench (0.62 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms
 at tt are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65 fF; doc/noise.md gives each
-at every corner with its contributors. doc/offset.md breaks the offset down.
+at every corner with its contributors. doc/offset.md breaks the offset down. The planted comparator fault
+failed comparator_offset in that run (signoff's faults check). doc/crossings.md gives the block benches at
+five crossings and the convert bench at two of them, from `make crossings`: noise misses at the three
+1.62 V crossings, and the ramp generator's block bench stops there on a numerical failure.
+
+The parasitic bench converts +FS with 0 pF on both sense nodes, 10 pF on both, then 0 and 10 pF apart both
+ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read -3.49, -1.91
+and -0.64% FS against it.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
-benches for each frame. In the convert run it stays within 0.23% at tt, 1.00% at slow_cold (-0.998% in the
-frame at r = -0.4) and 0.87% at fast_hot from the first converting frame, and in the parasitic run within
-0.21, 0.37 and 0.72%; the update gain on the ramp generator's block bench is 0.72, 0.71 and 0.70. The zero error of the demo frame (`make demo`,
-the offset bench without mismatch at tt) is 0.005% FS, PW 14.000 clocks.
+benches for each frame. In the convert run it stays within 0.24% at tt, 0.96% at slow_cold (-0.96% in the
+frame at r = -0.4) and 0.85% at fast_hot from the first converting frame; in the parasitic run within 0.33,
+1.53 and 0.69%, where the 1.53% is the slow_cold frame with 0 and 10 pF apart. The update gain on the ramp
+generator's block bench is 0.72, 0.71 and 0.70. The zero error of the demo frame (`make demo`, the offset
+bench without mismatch at tt) is 0.005% FS, PW 14.0005 clocks.
 
-The whole-circuit benches take time steps of up to 100 ns. ngspice lowers its truncation tolerance trtol
-from 7 to 1 whenever a circuit holds an XSPICE device, so the decks set it back to 7 (`set xtrtol=7`) and
-take a charge tolerance of 1e-15, which lets the step control follow the comparator's fF decision nodes. In
-reference runs at reltol 1e-4 and a charge tolerance of 1e-16 (own ngspice runs of the convert deck at tt,
-the linearity deck at all three corners and one offset sample), every width of these settings lay within
-0.032 clocks (0.32% FS) of the reference, where the old settings (trtol 1, 1e-14) were off by up to 0.056.
-That is still no margin on the 0.5% FS nonlinearity limit: by the reference runs nonlinearity is 0.12% FS
-at tt, 0.98 at slow_cold and 0.49 at fast_hot (doc/design_notes.md gives the widths).
+The whole-circuit benches take time steps of up to 100 ns, and the convert, linearity and startup benches
+of up to 50 ns. ngspice lowers its truncation tolerance trtol from 7 to 1 whenever a circuit holds an XSPICE
+device; the decks set it to 14 (`set xtrtol=14`) and take a charge tolerance of 1e-15. A width still snaps
+to the step grid, because CMP falls within one accepted step and the co-simulated sequencer takes its edge
+at the step's end: each width carries up to one step of quantisation, 0.064 clocks (0.64% FS) at 100 ns and
+0.032 at 50 ns. Against reference runs at reltol 1e-4 and a charge tolerance of 1e-16 (own runs of the
+convert deck at tt and the linearity deck at three corners, 100 ns cap) the widths lay within 0.059 clocks.
+That leaves no margin on the 0.5% FS nonlinearity limit: by the reference runs nonlinearity is 0.12% FS at
+tt, 0.98 at slow_cold and 0.49 at fast_hot (doc/design_notes.md gives the widths and the attempts).
 
-That run (`.ci/run`, empty HOME) took 1495 s of wall time on 8 cores and 9919 CPU-s (165 minutes) of user
-time, nearly all of it ngspice, over the budget of 150 CPU minutes; the run of c362531 with the old step
-settings took 205 minutes. signoff/pending gives the breakdown and doc/design_notes.md the attempts. The
-logic bench keeps trtol 1 and runs with device bypass, and the comparator block bench's mismatch samples
-stop after frame 1.
+That run (`.ci/run`, empty HOME) took 1108 s of wall time on 8 cores and 7847 CPU-s (131 minutes) of user
+time, nearly all of it ngspice, within the budget of 150 CPU minutes; the run of 26ebd49 took 165. By run
+folder, in wall seconds of its single-threaded runs: offset 2015 (20 samples), startup 963, power 946 (the
+logic deck 927 CPU-s), convert 912, selftest 767, linearity 556, parasitic 555, block_comparator 326, noise
+239, block_rampgen 181, stability 42. The benches that judge a conversion start the bench clock eight clocks
+before RSTN rises, the logic bench runs at trtol 3 with device bypass, and the comparator block bench's
+mismatch samples stop after frame 1. The figure was taken with all 8 cores busy, which adds about a third
+to the user time of a deck run alone (doc/design_notes.md).
 
 ## Set-up
 

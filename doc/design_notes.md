@@ -455,6 +455,8 @@ Further attempts, own runs:
 9. `set xtrtol=3` in the logic bench: 859 CPU-s against about 1140, view_edges 4.54 ns and view_pw 2.01 ns
    (were 2.90 and 1.10).
 Taken: attempt 7 in every whole-circuit deck but the startup bench, attempt 8 in all of them, and attempt 9.
+With these and the 50 ns step cap of the next note, the clean-clone CI run of d1aeec6 took 7847 CPU-s (131
+minutes) and 1108 s of wall time on 8 cores.
 
 ## Widths snap to the time grid at the comparator's edge
 Case: with trtol 14 the parasitic run at fast_hot read 24.06474 clocks in three of its four frames and

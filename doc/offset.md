@@ -10,21 +10,22 @@ entered PW twice: 2.2% FS sigma from the comparator alone.
 ## Results
 
 All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI run of
-26ebd49 (2026-12-24). The row offset is the larger end of the mean plus or minus 3 sigma.
+d1aeec6 (2026-12-24). The row offset is the larger end of the mean plus or minus 3 sigma.
 
 | bench | what it holds | mean | sigma | 3 sigma about the mean |
 |---|---|---|---|---|
-| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | 0.23% FS | 0.50% FS | 1.71% FS (-1.26 to +1.71) |
+| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | 0.24% FS | 0.42% FS | 1.51% FS (-1.03 to +1.51) |
 | block_comparator (row comparator_offset) | the comparator alone on a triangle at the converting slope | -0.06% FS | 0.27% FS | -0.87 to +0.74% FS |
 
-The first build read 7.06% FS on the same row, and the decks' old step settings (trtol 1, charge tolerance
-1e-14) 1.98% FS with a sigma of 0.62.
+The first build read 7.06% FS on the same row, the decks' old step settings (trtol 1, charge tolerance
+1e-14) 1.98% FS with a sigma of 0.62, and trtol 7 with a charge tolerance of 1e-15 (CI run of 26ebd49)
+1.71% FS with a sigma of 0.50.
 
 ## Where it comes from
 
 The comparator's share by the budget is 1.0% FS of 3 sigma, and it takes 0.80 (0.27 sigma). Taking the two
-benches' draws as independent, the rest of the circuit gives sqrt(0.50^2 - 0.27^2) = 0.42% FS sigma, about
-1.3% FS of 3 sigma against its share of 1.0. One sample was traced (sample 1, 0.52% FS, own runs of its
+benches' draws as independent, the rest of the circuit gives sqrt(0.42^2 - 0.27^2) = 0.32% FS sigma, about
+1.0% FS of 3 sigma against its share of 1.0, and that includes the step noise below. One sample was traced (sample 1, 0.52% FS, own runs of its
 deck with the comparator's nodes probed): the integrator's zero-crossing interval, taken from OUTP - OUTN
 against its level at the end of AZ, reads +0.46% FS of it, and the comparator adds +0.05%. After the reset
 opened the outputs moved 0.63 mV while the amplifier's 4.6 mV of input offset in that sample settled, and
@@ -46,8 +47,9 @@ holds that much step noise.
 Probing a convert run showed the mechanism: the set-reset latch can trip a step early while o is still
 0.3 V above its threshold, because o and ob carry less charge than the step control's tolerance. Loading
 them with 20 fF removed the step noise but doubled the comparator's mismatch spread, so it was not kept
-(doc/design_notes.md). The decks now keep ngspice's default trtol of 7, which XSPICE devices would lower to
-1, and take a charge tolerance of 1e-15, so the step control follows those nodes. Sample 19 then read
-+0.19% FS against +0.51 in a reference run at reltol 1e-4 and a charge tolerance of 1e-16, where the old
-settings read +0.57 (own ngspice runs of that sample's deck): a sample still carries about 0.3% FS of step
-noise.
+(doc/design_notes.md). With trtol 7 and a charge tolerance of 1e-15, sample 19 read +0.19% FS against
++0.51 in a reference run at reltol 1e-4 and a charge tolerance of 1e-16, where the old settings read +0.57
+(own ngspice runs of that sample's deck). The decks now run at trtol 14 with the same charge tolerance, and
+CMP still falls within one accepted step, so each PW edge lands on the step grid and a sample carries up to
+one 100 ns step (0.64% FS) of quantisation (doc/design_notes.md); the offset bench keeps the 100 ns cap for
+its CPU time.

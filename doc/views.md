@@ -5,7 +5,7 @@ $SIGNOFF_DIR --run`, which composes both on signoff's header and cells.
 
 | deck | what it holds | what it counts in power |
 |---|---|---|
-| benches/power.sp | the whole circuit with the sequencer co-simulated, r = 0 at 5 pF, TEST low, RSTN released 70 us after the supply ramp; settling, calibration and one converting frame | VDD supply power over the converting frame (SYNC rise to the next): every analog block, the bias current into IBIAS, and the sequencer's kit input and output cells; the co-simulated core draws nothing |
+| benches/power.sp | the whole circuit with the sequencer co-simulated, r = 0 at 5 pF, TEST low, RSTN released 70 us after the supply ramp, the bench clock started eight clocks before; settling, calibration and one converting frame | VDD supply power over the converting frame (SYNC rise to the next): every analog block, the bias current into IBIAS, and the sequencer's kit input and output cells; the co-simulated core draws nothing |
 | benches/logic.sp | the synthesized sequencer twice on one bench clock, RSTN, TEST, CODE and CMP: its kit cells at transistor level (build/seq/sequencer_gates.spice) and co-simulated in Icarus; RSTN released four clocks after a 3 us supply ramp; settling, calibration and one converting frame | the transistor core's own supply over its converting frame, plus the charge its input pins take from the input cells (the transistor view's input-cell supply less the co-simulated view's) |
 
 power_uw is the sum: whole_circuit_power_uw plus logic_core_power_uw, itself logic_core_supply_power_uw plus
@@ -31,23 +31,26 @@ frame in either view.
 
 ## Results
 
-Power bench at tt, schematic of every block, from the clean-clone CI run of 26ebd49 (2026-12-24).
+Power bench at tt, schematic of every block, from the clean-clone CI run of d1aeec6 (2026-12-24).
 
 | figure | value |
 |---|---|
-| power_uw | 9.990 |
-| whole_circuit_power_uw | 9.257 |
-| logic_core_supply_power_uw | 0.622 |
-| logic_core_input_power_uw | 0.111 |
+| power_uw | 9.964 |
+| whole_circuit_power_uw | 9.235 |
+| logic_core_supply_power_uw | 0.618 |
+| logic_core_input_power_uw | 0.110 |
 | whole_circuit_pw_clocks | 14.000 |
-| logic_edge_error_ns | 2.90 (RST) |
-| logic_pw_error_ns | 1.10 |
-| PW width, transistor and co-simulated | 22094.41 and 22095.51 ns |
-| CPU, power.sp and logic.sp | 143 and 1174 CPU-s |
+| logic_edge_error_ns | 4.54 |
+| logic_pw_error_ns | 2.01 |
+| PW width, transistor and co-simulated | 22093.79 and 22095.80 ns |
+| CPU, power.sp and logic.sp | 103 and 927 CPU-s |
 
-- Every edge of the co-simulated view, less its 100 ns, came 1.4 to 2.9 ns after the transistor view's, over
-  129 edges: the functional models' unit delay of 1 ns a cell.
-- The transistor view's PW of 14.1404 clocks is 0.66 ns longer than the CMP pulse of 14.14 clocks.
+- In the CI run of 26ebd49, at trtol 1, every edge of the co-simulated view, less its 100 ns, came 1.4 to
+  2.9 ns after the transistor view's, over 129 edges: the functional models' unit delay of 1 ns a cell.
+  The logic bench now runs at trtol 3 (`set xtrtol=3`; XSPICE devices would set 1), which took 859 against
+  about 1140 CPU-s in an own run and moved the largest edge difference to 4.54 ns and the PW difference to
+  2.01 ns; at trtol 7 a transistor-view flop took its clock edge one clock late.
+- The transistor view's PW of 14.1400 clocks (22093.79 ns) is 0.04 ns longer than the CMP pulse of 14.14 clocks.
 - In an own run the logic bench took 36600 time points for 311 us. KLU took a third less CPU time than
   ngspice's default solver at the same time steps (92 against 141 CPU-s for its first 20 us). KLU failed in a
   whole-circuit deck with the co-simulated sequencer (own run of the offset deck), so it stays in the logic
