@@ -4,7 +4,8 @@
 and the resistor and capacitor corners, with nominal devices, and then the convert bench at the two that
 came out worst. The crossings are corners of signoff/crossings/ingcap.toml, which includes the sign-off
 configuration; CI does not run them. Figures are from the schematic, in the run of `make crossings` on the
-sources of this commit (2026-12-24). The blocks without a bench of their own (bias generator, excitation,
+sources of e0ee3fa (2026-12-24); the block benches have not changed since, and the convert bench has taken
+a 50 ns step cap since, so its figures below are at the 100 ns cap. The blocks without a bench of their own (bias generator, excitation,
 test bank) act in the noise, stability and convert benches.
 
 | crossing | process | VDD | temp | res, cap |
