@@ -47,7 +47,7 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
        drives I_S to zero.
      - tester procedure
      - The first frame after reset release and after a TEST edge only calibrates (three servo windows). The
-       hold node is preset in reset and has a floor.
+       hold node is preset in reset and again at every TEST edge, and has a floor.
      - selftest bench (TEST raised after a frame with TEST low and no sensor), startup bench
    * - 5
      - PW as CMP gated by the B and C windows gives two pulses near r = +1/3 when a late comparator fall lands
@@ -167,8 +167,9 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - An update gain g as low as 0.3 leaves 5.9 to 14.7% of servo error after the four updates before the
        first converting ramp, and the held gate is preset only at RSTN.
      - self-test code 11 and start-up
-     - g between 0.6 and 0.9 at every corner; the preset at every TEST edge is not built yet and is listed
-       in signoff/pending.
+     - g between 0.6 and 0.9 at every corner; the held gate is preset at every TEST edge as at RSTN, from
+       the start of the settling frame to clock 30. With it code 11 read 0.01% FS at tt and slow_cold
+       against 1.29 and 2.22 before (own selftest runs); fast_hot stayed at 1.29.
      - block_rampgen bench (loop gain per window at each corner); selftest and startup benches
    * - 18
      - With a swap at clock 45.0 a frame at r = -0.4 sets PW after the swap and reads near midscale; with no

@@ -87,8 +87,9 @@ module sequencer (
       upd   <= 1'b0;
       sync  <= 1'b0;
     end else begin
-      // The preset lasts into the settling frame, so the samples track the refreshed reset level.
-      rsth  <= rsth & (cn != 6'd30);
+      // The preset lasts into the settling frame, so the samples track the refreshed reset level. A TEST
+      // edge brings a settling frame too, and presets again from its start.
+      rsth  <= (rsth & (cn != 6'd30)) | (cn == 6'd0 && (mode2[2] ^ testq));
       clr_n <= cn < 6'd60;
       sync  <= cn == 6'd0 && !settle_n;
       // The calibration frame's closing reset also zeroes the comparator, so the first converting

@@ -55,7 +55,7 @@ synchroniser and are sampled at the frame start, so they must change at least tw
 
 | frame | SYNC | clocks |
 |---|---|---|
-| settling | none | reset toggles every clock to 35 (common-mode refresh), rampgen preset to 30, one servo window at 36 |
+| settling | none | reset toggles every clock to 35 (common-mode refresh), rampgen preset to 30 (from RSTN, or from the frame start after a TEST edge), one servo window at 36 |
 | calibration | yes | reset toggles to 11, servo windows at 12 and 36, each timed as a converting frame's window, comparator auto-zero at 60-61 |
 | converting | yes | reset 0-2, servo samples at 5 and 15 around the plate fall at 5.5, reset and comparator auto-zero 16-17, excitation from 18.5, ramps 24-59, PW from the first CMP rise in B (31-45) to the first CMP fall in C (45-59) |
 

@@ -479,3 +479,12 @@ runs the convert bench then read a zero error of 0.31% FS at slow_cold and 0.003
 took 3 frames at slow_cold and 4 at fast_hot, its widths still 0.13 clocks apart. The cause stays: a step
 cap near the crossing alone, or a crossing the step control can see, would remove it without the cost of a
 small cap everywhere, and nonlinearity, parasitic_shift and startup stay pending until then.
+
+## Self-test code 11 started from the servo's floor
+Case: in the selftest bench, which raises TEST after a frame with TEST low and no sensor, code 11 read
+1.29% FS at tt and 2.22 at slow_cold (CI run of d1aeec6), the largest self-test errors. Cause: with no
+sensor the servo drives I_S to its floor, and the held gate was preset only at RSTN, so after the TEST edge
+the settling and calibration frames' three updates started from the floor. Fix: the sequencer raises RSTH
+again at the start of the settling frame that a TEST edge brings, until clock 30 as after RSTN. Own selftest
+runs then read code 11 at 0.007% FS at tt and slow_cold; at fast_hot it stayed at 1.29 (24.1287 clocks, two
+steps of the 100 ns grid above 24).
