@@ -92,7 +92,7 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of d1aeec6 on a clean clone,
+Figures come from the schematic (no block is drawn yet) and from the CI run of 629e82f on a clean clone,
 whose sources this commit keeps (2026-12-24), at the corners named; signoff/pending lists each row not
 yet met with its figure.
 
@@ -104,9 +104,9 @@ yet met with its figure.
 | overrange_clip | 0 frames | 0 | 0 | 0 | yes |
 | zero_error | at most 0.5% FS | 0.01 | 0.31 | 0.00 | yes |
 | selftest_code0 | at most 5% FS | 0.01 | 0.01 | 0.01 | yes |
-| selftest_code1 | at most 5% FS | 0.23 | 0.04 | 0.68 | yes |
-| selftest_code2 | at most 5% FS | 0.23 | 0.62 | 0.74 | yes |
-| selftest_code3 | at most 5% FS | 1.29 | 2.22 | 1.29 | yes |
+| selftest_code1 | at most 5% FS | 0.22 | 0.04 | 0.68 | yes |
+| selftest_code2 | at most 5% FS | 0.21 | 0.02 | 0.74 | yes |
+| selftest_code3 | at most 5% FS | 0.01 | 0.01 | 1.29 | yes |
 | nonlinearity | at most 0.5% FS | 0.16 | 1.31 | 0.48 | no |
 | parasitic_shift | at most 0.5% FS | 0.00 | 3.49 | 0.64 | no |
 | offset | 3 sigma at most 3% FS | 1.51 (20 samples: mean 0.24, sigma 0.42) | | | yes |
@@ -116,13 +116,13 @@ yet met with its figure.
 | stability_cm | at least 45 deg | 85.15 | 85.20 | 85.25 | yes |
 | startup | at most 3 frames | 3 | 3 | 4 | no |
 | servo_update_charge | at most 0.3 fC | 0.094 | 0.191 | 0.128 | yes |
-| power | at most 15 uW | 9.96 | | | yes |
-| power_stretch | at most 8 uW | 9.96 | | | no (stretch) |
-| view_edges | at most 20 ns | 4.54 | | | yes |
-| view_pw | at most 10 ns | 2.01 | | | yes |
+| power | at most 15 uW | 9.97 | | | yes |
+| power_stretch | at most 8 uW | 9.97 | | | no (stretch) |
+| view_edges | at most 20 ns | 3.53 | | | yes |
+| view_pw | at most 10 ns | 1.00 | | | yes |
 
 Power is 9.24 uW of the co-simulated whole circuit over its converting frame and 0.73 uW of the logic core
-from the logic bench (0.62 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms
+from the logic bench (0.63 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms
 at tt are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65 fF; doc/noise.md gives each
 at every corner with its contributors. doc/offset.md breaks the offset down. The planted comparator fault
 failed comparator_offset in that run (signoff's faults check). doc/crossings.md gives the block benches at
@@ -150,11 +150,11 @@ convert deck at tt and the linearity deck at three corners, 100 ns cap) the widt
 That leaves no margin on the 0.5% FS nonlinearity limit: by the reference runs nonlinearity is 0.12% FS at
 tt, 0.98 at slow_cold and 0.49 at fast_hot (doc/design_notes.md gives the widths and the attempts).
 
-That run (`.ci/run`, empty HOME) took 1108 s of wall time on 8 cores and 7847 CPU-s (131 minutes) of user
+That run (`.ci/run`, empty HOME) took 1026 s of wall time on 8 cores and 7295 CPU-s (122 minutes) of user
 time, nearly all of it ngspice, within the budget of 150 CPU minutes; the run of 26ebd49 took 165. By run
-folder, in wall seconds of its single-threaded runs: offset 2015 (20 samples), startup 963, power 946 (the
-logic deck 927 CPU-s), convert 912, selftest 767, linearity 556, parasitic 555, block_comparator 326, noise
-239, block_rampgen 181, stability 42. The benches that judge a conversion start the bench clock eight clocks
+folder, in wall seconds of its single-threaded runs: offset 1830 (20 samples), startup 940, power 895 (the
+logic deck 878 CPU-s), convert 763, selftest 601, linearity 547, parasitic 539, block_comparator 372, noise
+220, block_rampgen 200, stability 34. The benches that judge a conversion start the bench clock eight clocks
 before RSTN rises, the logic bench runs at trtol 3 with device bypass, and the comparator block bench's
 mismatch samples stop after frame 1. The figure was taken with all 8 cores busy, which adds about a third
 to the user time of a deck run alone (doc/design_notes.md).

@@ -486,5 +486,5 @@ Case: in the selftest bench, which raises TEST after a frame with TEST low and n
 sensor the servo drives I_S to its floor, and the held gate was preset only at RSTN, so after the TEST edge
 the settling and calibration frames' three updates started from the floor. Fix: the sequencer raises RSTH
 again at the start of the settling frame that a TEST edge brings, until clock 30 as after RSTN. Own selftest
-runs then read code 11 at 0.007% FS at tt and slow_cold; at fast_hot it stayed at 1.29 (24.1287 clocks, two
-steps of the 100 ns grid above 24).
+runs and the CI run of 629e82f then read code 11 at 0.007% FS at tt and slow_cold; at fast_hot it stayed at
+1.29 (24.1287 clocks, two steps of the 100 ns grid above 24).

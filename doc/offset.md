@@ -9,8 +9,8 @@ entered PW twice: 2.2% FS sigma from the comparator alone.
 
 ## Results
 
-All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI run of
-d1aeec6 (2026-12-24). The row offset is the larger end of the mean plus or minus 3 sigma.
+All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI runs of
+d1aeec6 and 629e82f (2026-12-24), which read the same. The row offset is the larger end of the mean plus or minus 3 sigma.
 
 | bench | what it holds | mean | sigma | 3 sigma about the mean |
 |---|---|---|---|---|

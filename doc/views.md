@@ -31,26 +31,27 @@ frame in either view.
 
 ## Results
 
-Power bench at tt, schematic of every block, from the clean-clone CI run of d1aeec6 (2026-12-24).
+Power bench at tt, schematic of every block, from the clean-clone CI run of 629e82f (2026-12-24).
 
 | figure | value |
 |---|---|
-| power_uw | 9.964 |
+| power_uw | 9.972 |
 | whole_circuit_power_uw | 9.235 |
-| logic_core_supply_power_uw | 0.618 |
+| logic_core_supply_power_uw | 0.626 |
 | logic_core_input_power_uw | 0.110 |
 | whole_circuit_pw_clocks | 14.000 |
-| logic_edge_error_ns | 4.54 |
-| logic_pw_error_ns | 2.01 |
-| PW width, transistor and co-simulated | 22093.79 and 22095.80 ns |
-| CPU, power.sp and logic.sp | 103 and 927 CPU-s |
+| logic_edge_error_ns | 3.53 |
+| logic_pw_error_ns | 1.00 |
+| PW width, transistor and co-simulated | 22093.86 and 22094.86 ns |
+| CPU, power.sp and logic.sp | 99 and 878 CPU-s |
 
 - In the CI run of 26ebd49, at trtol 1, every edge of the co-simulated view, less its 100 ns, came 1.4 to
   2.9 ns after the transistor view's, over 129 edges: the functional models' unit delay of 1 ns a cell.
   The logic bench now runs at trtol 3 (`set xtrtol=3`; XSPICE devices would set 1), which took 859 against
   about 1140 CPU-s in an own run and moved the largest edge difference to 4.54 ns and the PW difference to
-  2.01 ns; at trtol 7 a transistor-view flop took its clock edge one clock late.
-- The transistor view's PW of 14.1400 clocks (22093.79 ns) is 0.04 ns longer than the CMP pulse of 14.14 clocks.
+  2.01 ns (CI run of d1aeec6); at trtol 7 a transistor-view flop took its clock edge one clock late. With the
+  TEST-edge preset in the sequencer (629e82f) they read 3.53 and 1.00 ns.
+- The transistor view's PW of 14.1401 clocks (22093.86 ns) is 0.11 ns longer than the CMP pulse of 14.14 clocks.
 - In an own run the logic bench took 36600 time points for 311 us. KLU took a third less CPU time than
   ngspice's default solver at the same time steps (92 against 141 CPU-s for its first 20 us). KLU failed in a
   whole-circuit deck with the co-simulated sequencer (own run of the offset deck), so it stays in the logic
