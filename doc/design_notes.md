@@ -488,3 +488,25 @@ the settling and calibration frames' three updates started from the floor. Fix: 
 again at the start of the settling frame that a TEST edge brings, until clock 30 as after RSTN. Own selftest
 runs and the CI run of 629e82f then read code 11 at 0.007% FS at tt and slow_cold; at fast_hot it stayed at
 1.29 (24.1287 clocks, two steps of the 100 ns grid above 24).
+
+## Noise over 2 fF at 1.62 V crossings
+Case: `make crossings` read 2.11, 2.13 and 2.06 fF at ff 70 C 1.62 V, ss 70 C 1.62 V and ss 0 C 1.62 V
+with res and cap low (doc/crossings.md); slow_cold, also 1.62 V, reads 1.88. Cause: the signal scales with
+the excitation, which is VDD, so every voltage-noise term grows as the supply falls; at ss 70 C 1.62 V the OTA
+term is 1.31 fF and the comparator's 1.17 against shares of 1.0 and 0.9. Fix: not made yet (signoff/pending,
+crossing_noise).
+
+## Ramp generator bench stopped at crossings
+Case: the block_rampgen bench stopped with 'timestep too small' at 171.875 us, the SMP2 edge of its third
+calibration window, at four of the five crossings; removing the join dummies, tried as a planted fault, gave
+the same stop at slow_cold and fast_hot. Cause: numerical, in the bench's reltol of 1e-5: the same deck at
+ss 0 C 1.98 V with reltol 1e-4 ran through and read 0.096 fC. Fix: not made yet; the bench needs its tight
+tolerance for the femtocoulomb figure at the sign-off corners (signoff/pending, crossing_rampgen_bench).
+
+## Planted circuit fault candidates that were not caught
+Case: two slips tried before the comparator's cross-coupled fingers. The charge amplifier's cascodes drawn
+at w = 100 instead of 10 took the stability bench's margins only to 77.0 and 74.7 deg against 60 and 45
+(own run, three corners), so no row failed. The ramp generator's join dummies left out moved the update
+charge to 1.09 fC at tt but stopped the bench at slow_cold and fast_hot, and a crash is no catch. Fix: the
+planted fault is the comparator's six cross-coupled fingers a side, which read comparator_offset -1.38% FS
+against 1 at tt (own run of block_comparator, three corners) and fails its row in CI.
