@@ -509,4 +509,4 @@ at w = 100 instead of 10 took the stability bench's margins only to 77.0 and 74.
 (own run, three corners), so no row failed. The ramp generator's join dummies left out moved the update
 charge to 1.09 fC at tt but stopped the bench at slow_cold and fast_hot, and a crash is no catch. Fix: the
 planted fault is the comparator's six cross-coupled fingers a side, which read comparator_offset -1.38% FS
-against 1 at tt (own run of block_comparator, three corners) and fails its row in CI.
+against 1 at tt (own run of block_comparator, 20 samples) and fails its row in CI.
