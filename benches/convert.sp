@@ -2,6 +2,7 @@
 .include top/ingcap.spice
 .include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
+.include benches/include/refine.spice
 .include benches/include/sensor.spice
 
 * Frame k starts at tf0 + k frames; the input steps at clock 62 of the frame before, while the
@@ -13,6 +14,8 @@
 XH VDD IBIAS supply
 XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
+* Breakpoints every 10 ns while the comparator turns over, so PW edges leave the step grid
+XREF xdut.xcmp.o xdut.xcmp.ob xdut.UP xdut.DN refine
 XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
@@ -29,14 +32,13 @@ VRATIO RATIO 0 PWL(0 -0.125 {tstep+tframe} -0.125 {tstep+tframe+10n} 0
 
 * Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
 * so that the comparator's latch is followed (doc/design_notes.md).
-* Cap the step at 50 ns: each width snaps to the step grid at the comparator's edge, by up to a step.
 .options chgtol=1e-15
 .control
 set num_threads=1
 set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
-tran 100n $&tstop 0 50n
+tran 100n $&tstop
 wrdata convert.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 .endc

@@ -2,6 +2,7 @@
 .include top/ingcap.spice
 .include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
+.include benches/include/refine.spice
 .include benches/include/sensor.spice
 
 * Parasitics of SNS1 and SNS2 in pF: 0 and 0 in frame 1, 10 and 10 in frame 2, 0 and 10 in frame 3,
@@ -14,6 +15,8 @@
 XH VDD IBIAS supply
 XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
+* Breakpoints every 10 ns while the comparator turns over, so PW edges leave the step grid
+XREF xdut.xcmp.o xdut.xcmp.ob xdut.UP xdut.DN refine
 XS PLATE SNS1 SNS2 RATIO CPAR1 CPAR2 sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k

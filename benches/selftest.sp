@@ -2,6 +2,7 @@
 .include top/ingcap.spice
 .include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
+.include benches/include/refine.spice
 
 * TEST and CODE change at clock 60, two clocks ahead of their synchroniser, and are sampled at the next
 * frame start. Frame 0 calibrates with TEST low and nothing attached. The TEST edge brings a settling
@@ -13,6 +14,8 @@
 XH VDD IBIAS supply
 XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
+* Breakpoints every 10 ns while the comparator turns over, so PW edges leave the step grid
+XREF xdut.xcmp.o xdut.xcmp.ob xdut.UP xdut.DN refine
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 VTEST tst 0 PWL(0 0 {tstep} 0 {tstep+10n} {vdd})

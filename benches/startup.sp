@@ -2,6 +2,7 @@
 .include top/ingcap.spice
 .include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
+.include benches/include/refine.spice
 .include benches/include/sensor.spice
 
 * The second reset falls at clock 38 of frame 3 (phase B) and lasts three clocks. Its release is
@@ -14,6 +15,8 @@
 XH VDD IBIAS supply
 XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
+* Breakpoints every 10 ns while the comparator turns over, so PW edges leave the step grid
+XREF xdut.xcmp.o xdut.xcmp.ob xdut.UP xdut.DN refine
 XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd} {treset} {vdd} {treset+10n} 0 {treset+3*tclk} 0 {treset+3*tclk+10n} {vdd})
 RRSTN rst RSTN 1k
@@ -25,13 +28,12 @@ VCPAR CPAR 0 5
 
 * Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
 * so that the comparator's latch is followed (doc/design_notes.md).
-* Cap the step at 50 ns: each width snaps to the step grid at the comparator's edge, by up to a step.
 .options chgtol=1e-15
 .control
 set num_threads=1
 set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
-tran 100n $&tstop 0 50n
+tran 100n $&tstop
 wrdata startup.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 .endc
 .end
