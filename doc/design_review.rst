@@ -40,8 +40,11 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - 3.5 T from the plate edge to opening the sense nodes is 3 loop time constants at fast_hot with 10 pF;
        0.2 to 0.3% FS of shift remains.
      - margin of the parasitic row
-     - 5.5 T (8 time constants), with its own budget line.
-     - parasitic bench at fast_hot; stability bench (settling time constant)
+     - 5.5 T (8 time constants), with its own budget line. The sense crossbar's settling was the longer
+       time constant: its standard-Vt NMOS left 126 kohm at slow_cold and 3.49% FS of shift, so those
+       devices are lvt (doc/design_notes.md).
+     - parasitic bench at every corner (0.40, 0.43 and 0.35% FS in the CI run of 2c5739f); stability
+       bench (loop bandwidth per configuration)
    * - 4
      - A TEST edge changes the capacitance the servo is matched to, and with TEST low and no sensor the servo
        drives I_S to zero.
@@ -169,7 +172,8 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - self-test code 11 and start-up
      - g between 0.6 and 0.9 at every corner; the held gate is preset at every TEST edge as at RSTN, from
        the start of the settling frame to clock 30. With it code 11 read 0.01% FS at tt and slow_cold
-       against 1.29 and 2.22 before (own selftest runs); fast_hot stayed at 1.29.
+       against 1.29 and 2.22 before (own selftest runs); fast_hot stayed at 1.29, two steps of the old
+       time grid, and read 0.63 once the benches refined their steps (CI run of 2c5739f).
      - block_rampgen bench (loop gain per window at each corner); selftest and startup benches
    * - 18
      - With a swap at clock 45.0 a frame at r = -0.4 sets PW after the swap and reads near midscale; with no

@@ -92,72 +92,72 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of 629e82f on a clean clone,
-whose sources this commit keeps (2026-12-24), at the corners named; signoff/pending lists each row not
-yet met with its figure.
+Figures come from the schematic (no block is drawn yet) and from the CI run of 2c5739f on a clean clone,
+whose sources this commit keeps (2026-12-24), at the corners named. The last column is the worst figure as a
+share of its limit (of the limit's size for a two-sided row); the aim is 60%. signoff/pending lists each row
+not yet met, and the met rows still above 60%.
 
-| row | limit | tt | slow_cold | fast_hot | met |
-|---|---|---|---|---|---|
-| function_typical | at most 5% FS | 0.33 | | | yes |
-| function | at most 5% FS | 0.33 | 0.63 | 0.33 | yes |
-| single_pulse | 0 frames | 0 | 0 | 0 | yes |
-| overrange_clip | 0 frames | 0 | 0 | 0 | yes |
-| zero_error | at most 0.5% FS | 0.01 | 0.31 | 0.00 | yes |
-| selftest_code0 | at most 5% FS | 0.01 | 0.01 | 0.01 | yes |
-| selftest_code1 | at most 5% FS | 0.22 | 0.04 | 0.68 | yes |
-| selftest_code2 | at most 5% FS | 0.21 | 0.02 | 0.74 | yes |
-| selftest_code3 | at most 5% FS | 0.01 | 0.01 | 1.29 | yes |
-| nonlinearity | at most 0.5% FS | 0.16 | 1.31 | 0.48 | no |
-| parasitic_shift | at most 0.5% FS | 0.00 | 3.49 | 0.64 | no |
-| offset | 3 sigma at most 3% FS | 1.51 (20 samples: mean 0.24, sigma 0.42) | | | yes |
-| comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes |
-| noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes |
-| stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes |
-| stability_cm | at least 45 deg | 85.15 | 85.20 | 85.25 | yes |
-| startup | at most 3 frames | 3 | 3 | 4 | no |
-| servo_update_charge | at most 0.3 fC | 0.094 | 0.191 | 0.128 | yes |
-| power | at most 15 uW | 9.97 | | | yes |
-| power_stretch | at most 8 uW | 9.97 | | | no (stretch) |
-| view_edges | at most 20 ns | 3.53 | | | yes |
-| view_pw | at most 10 ns | 1.00 | | | yes |
+| row | limit | tt | slow_cold | fast_hot | met | worst of limit |
+|---|---|---|---|---|---|---|
+| function_typical | at most 5% FS | 0.19 | | | yes | 4% |
+| function | at most 5% FS | 0.19 | 0.17 | 0.35 | yes | 7% |
+| single_pulse | 0 frames | 0 | 0 | 0 | yes | |
+| overrange_clip | 0 frames | 0 | 0 | 0 | yes | |
+| zero_error | at most 0.5% FS | 0.05 | 0.04 | 0.09 | yes | 17% |
+| selftest_code0 | at most 5% FS | 0.10 | 0.11 | 0.41 | yes | 8% |
+| selftest_code1 | at most 5% FS | 0.00 | 0.05 | 0.24 | yes | 5% |
+| selftest_code2 | at most 5% FS | 0.10 | 0.19 | 0.18 | yes | 4% |
+| selftest_code3 | at most 5% FS | 0.24 | 0.05 | 0.63 | yes | 13% |
+| nonlinearity | at most 0.5% FS | 0.28 | 0.00 | 0.41 | yes | 82% |
+| parasitic_shift | at most 0.5% FS | 0.40 | 0.43 | 0.35 | yes | 87% |
+| offset | 3 sigma at most 3% FS | 1.83 (20 samples: mean -0.08, sigma 0.64, -2.00 to 1.83) | | | yes | 67% |
+| comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes | 87% |
+| noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes | 94% |
+| stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes | 27 deg over |
+| stability_cm | at least 45 deg | 85.15 | 85.19 | 85.25 | yes | 40 deg over |
+| startup | at most 3 frames | 3 | 3 | 3 | yes | 100% |
+| servo_update_charge | at most 0.3 fC | 0.094 | 0.191 | 0.128 | yes | 64% |
+| power | at most 15 uW | 9.97 | | | yes | 66% |
+| power_stretch | at most 8 uW | 9.97 | | | no (stretch) | 125% |
+| view_edges | at most 20 ns | 3.53 | | | yes | 18% |
+| view_pw | at most 10 ns | 1.00 | | | yes | 10% |
 
 Power is 9.24 uW of the co-simulated whole circuit over its converting frame and 0.73 uW of the logic core
-from the logic bench (0.63 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms
-at tt are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65 fF; doc/noise.md gives each
-at every corner with its contributors. doc/offset.md breaks the offset down. The planted comparator fault
+from the logic bench (0.63 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms at tt
+are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65 fF; doc/noise.md gives each at
+every corner with its contributors. doc/offset.md breaks the offset down. The planted comparator fault
 failed comparator_offset in that run (signoff's faults check). doc/crossings.md gives the block benches at
-five crossings and the convert bench at two of them, from `make crossings`: noise misses at the three
-1.62 V crossings, and the ramp generator's block bench stops there on a numerical failure.
+five crossings and the convert bench at two of them, from `make crossings`.
 
 The parasitic bench converts +FS with 0 pF on both sense nodes, 10 pF on both, then 0 and 10 pF apart both
-ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read -3.49, -1.91
-and -0.64% FS against it.
+ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read -0.37, +0.23
+and +0.43% FS against it, at fast_hot -0.08, -0.35 and -0.19. Before the sense crossbar's NMOS devices became
+lvt, the sense nodes settled through about 1.6 us at slow_cold and the same row read 3.49% FS there
+(doc/design_notes.md).
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
-benches for each frame. In the convert run it stays within 0.24% at tt, 0.96% at slow_cold (-0.96% in the
-frame at r = -0.4) and 0.85% at fast_hot from the first converting frame; in the parasitic run within 0.33,
-1.53 and 0.69%, where the 1.53% is the slow_cold frame with 0 and 10 pF apart. The update gain on the ramp
-generator's block bench is 0.72, 0.71 and 0.70. The zero error of the demo frame (`make demo`, the offset
-bench without mismatch at tt) is 0.005% FS, PW 14.0005 clocks.
+benches for each frame, measured in the frame's window before its update; doc/servo.md gives every frame. From the first converting frame
+it stays within 0.24% at tt, 0.38% at slow_cold and 0.73% at fast_hot in the convert run, and within 0.31,
+0.84 and 0.58% in the parasitic run, where the 0.84% is the slow_cold frame with 0 and 10 pF apart after the
+frame with 10 pF on both. The update gain on the ramp generator's block bench is 0.72, 0.71 and 0.70. The
+first converting frame after calibration still reads its ramp 0.9% below the later frames at fast_hot with
+10 pF (own linearity run with the integrator saved), which is most of the nonlinearity figure there.
 
-The whole-circuit benches take time steps of up to 100 ns, and the convert, linearity and startup benches
-of up to 50 ns. ngspice lowers its truncation tolerance trtol from 7 to 1 whenever a circuit holds an XSPICE
-device; the decks set it to 14 (`set xtrtol=14`) and take a charge tolerance of 1e-15. A width still snaps
-to the step grid, because CMP falls within one accepted step and the co-simulated sequencer takes its edge
-at the step's end: each width carries up to one step of quantisation, 0.064 clocks (0.64% FS) at 100 ns and
-0.032 at 50 ns. Against reference runs at reltol 1e-4 and a charge tolerance of 1e-16 (own runs of the
-convert deck at tt and the linearity deck at three corners, 100 ns cap) the widths lay within 0.059 clocks.
-That leaves no margin on the 0.5% FS nonlinearity limit: by the reference runs nonlinearity is 0.12% FS at
-tt, 0.98 at slow_cold and 0.49 at fast_hot (doc/design_notes.md gives the widths and the attempts).
+The whole-circuit benches take time steps of up to 100 ns. ngspice lowers its truncation tolerance trtol
+from 7 to 1 whenever a circuit holds an XSPICE device; the decks set it to 14 (`set xtrtol=14`) and take a
+charge tolerance of 1e-15. CMP falls within one accepted step, and the co-simulated sequencer takes its edge
+at the step's end, so every width used to sit on the step grid, up to 0.064 clocks (0.64% FS) off. The six
+benches that judge a width now post a breakpoint every 10 ns while the comparator's output stage turns over
+(benches/include/refine.spice, which reads node voltages and loads nothing): the convert deck at tt then gave
+the same widths within 0.011 clocks with the refiner at 5 or 10 ns and a step cap of 25 or 100 ns (own runs,
+doc/design_notes.md). The power bench, whose figure is no width, runs without it.
 
-That run (`.ci/run`, empty HOME) took 1026 s of wall time on 8 cores and 7295 CPU-s (122 minutes) of user
-time, nearly all of it ngspice, within the budget of 150 CPU minutes; the run of 26ebd49 took 165. By run
-folder, in wall seconds of its single-threaded runs: offset 1830 (20 samples), startup 940, power 895 (the
-logic deck 878 CPU-s), convert 763, selftest 601, linearity 547, parasitic 539, block_comparator 372, noise
-220, block_rampgen 200, stability 34. The benches that judge a conversion start the bench clock eight clocks
-before RSTN rises, the logic bench runs at trtol 3 with device bypass, and the comparator block bench's
-mismatch samples stop after frame 1. The figure was taken with all 8 cores busy, which adds about a third
-to the user time of a deck run alone (doc/design_notes.md).
+That run (`.ci/run`, empty HOME) took 847 s of wall time on 8 cores and 5346 CPU-s (89 minutes) of user
+time, nearly all of it ngspice, within the budget of 150 CPU minutes; the run of 629e82f took 122. By run
+folder, in wall seconds of its single-threaded runs: offset 1447 (20 samples), logic deck of the power bench
+801, convert 540, startup 539, parasitic 521, selftest 481, linearity 432, block_comparator 199, noise 157,
+block_rampgen 114, power deck 99, stability 22. The machine was quieter than in the run of 629e82f, which
+with all 8 cores busy adds about a third to the user time of a deck run alone (doc/design_notes.md).
 
 ## Set-up
 
@@ -180,7 +180,7 @@ of four, so that it latches with hysteresis; it must fail comparator_offset.
 ![integrator output and PW](doc/conversion.png)
 
 The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on the
-sources of this commit), PW 14.000 clocks; the run stops after the PW fall.
+sources of this commit), PW 14.010 clocks; the run stops after the PW fall.
 
 ## Layout of the repository
 

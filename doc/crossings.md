@@ -4,8 +4,8 @@
 and the resistor and capacitor corners, with nominal devices, and then the convert bench at the two that
 came out worst. The crossings are corners of signoff/crossings/ingcap.toml, which includes the sign-off
 configuration; CI does not run them. Figures are from the schematic, in the run of `make crossings` on the
-sources of e0ee3fa (2026-12-24); the block benches have not changed since, and the convert bench has taken
-a 50 ns step cap since, so its figures below are at the 100 ns cap. The blocks without a bench of their own (bias generator, excitation,
+sources of 2c5739f (2026-12-24), which has the sense crossbar's lvt NMOS and the benches' time-step refiner.
+The blocks without a bench of their own (bias generator, excitation,
 test bank) act in the noise, stability and convert benches.
 
 | crossing | process | VDD | temp | res, cap |
@@ -22,7 +22,7 @@ test bank) act in the noise, stability and convert benches.
 |---|---|---|---|---|---|---|---|
 | stability | differential phase margin | at least 60 deg | 86.64 | 87.26 | 86.85 | 86.48 | 87.41 |
 | stability | common-mode phase margin | at least 45 deg | 84.79 | 85.51 | 85.05 | 84.64 | 85.74 |
-| noise | input noise (.noise estimate) | at most 2 fF rms | 1.62 | **2.11** | **2.13** | **2.06** | 1.66 |
+| noise | input noise (.noise estimate) | at most 2 fF rms | 1.62 | **2.12** | **2.13** | **2.08** | 1.66 |
 | block_rampgen | update charge | at most 0.3 fC | stopped | 0.157 | stopped | stopped | stopped |
 | block_comparator | PW error of the nominal comparator | within 1% FS (3 sigma) | -0.048 | -0.089 | -0.129 | -0.161 | -0.047 |
 
@@ -47,11 +47,13 @@ margins are lowest and the supply is lowest with the cold slow devices.
 
 | figure | limit | ss_70c_1v62 | ss_0c_1v62_rclow |
 |---|---|---|---|
-| worst error of the five in-range frames | at most 5% FS | 0.22 | 2.21 |
-| zero error | at most 0.5% FS | 0.21 | 0.01 |
+| worst error of the five in-range frames | at most 5% FS | 0.35 | 0.32 |
+| zero error | at most 0.5% FS | 0.05 | 0.07 |
 | frames without exactly one pulse | 0 | 0 | 0 |
 | over-range frames read inside full scale | 0 | 0 | 0 |
-| largest servo error from the first converting frame | within 1% | 0.75 | **-1.17** |
+| largest servo error from the first converting frame | within 1% | 0.73 | 0.15 |
 
-At ss_0c_1v62_rclow the +FS frame read 23.779 clocks (-2.2% FS) and the servo error reached -1.17% in the
-frame at r = -0.4, beyond the servo's 1%; signoff/pending carries it under servo_equilibrium.
+The run of e0ee3fa, before the sense crossbar's NMOS were lvt, read the +FS frame at ss_0c_1v62_rclow at
+23.779 clocks (-2.2% FS) and a servo error of -1.17% in the frame at r = -0.4; the same frames now read
+23.968 clocks and 0.13%. The largest servo error, 0.73% at ss_70c_1v62, is that of the first converting
+frame, measured before its update.

@@ -480,6 +480,42 @@ took 3 frames at slow_cold and 4 at fast_hot, its widths still 0.13 clocks apart
 cap near the crossing alone, or a crossing the step control can see, would remove it without the cost of a
 small cap everywhere, and nonlinearity, parasitic_shift and startup stay pending until then.
 
+Fix, later: the six whole-circuit benches that judge a width place time points themselves while the
+comparator turns over (benches/include/refine.spice). A B source reads the comparator's output-stage nodes o
+and ob and the ramp controls, and while a ramp runs and o or ob lies between 15% and 90% of VDD, a digital
+NAND that feeds itself back through its 10 ns delay toggles, and a dac_bridge of zero swing turns each toggle
+into a breakpoint. Nothing of it loads the circuit. The 50 ns cap went back to 100 ns. Own runs of the convert
+deck at tt, frames 1 to 6 in clocks:
+
+| settings | widths | wall time |
+|---|---|---|
+| 50 ns cap, no refiner | 9.0234 14.001 19.001 24.001 28.501 4.0329 | 157 s |
+| refiner at 10 ns, 100 ns cap | 8.9968 13.996 19.000 23.982 28.501 4.0182 | 143 s |
+| refiner at 5 ns, 100 ns cap | 8.9969 13.996 18.999 23.990 28.501 4.0219 | 171 s |
+| refiner at 10 ns, 25 ns cap | 8.9974 14.007 19.000 23.988 28.500 4.0242 | 243 s |
+
+The three refined runs agree within 0.011 clocks (0.11% FS), where the capped run stood up to 0.027 clocks
+off, and the widths no longer fall on a grid. The first two rows ran side by side; the last two ran beside
+each other on a loaded machine, so their times are not comparable with the first two.
+
+## Sense nodes unsettled at slow_cold
+Case: at slow_cold parasitic_shift read 3.49% FS with 10 pF on both sense nodes, and nonlinearity 1.31%
+(CI run of 629e82f), while tt read 0 and 0.16. Own run of the parasitic deck at slow_cold with the integrator
+and sense nodes saved: after the excitation edge at clock 18.5 the summing nodes settled with a time constant
+of about 2.4 us at 10 pF (1 us at 0 pF), INP - INN was still 0.91 mV at clock 23.9 and SNS1 - SNS2 2.8 mV, and
+the integrator held 0.1176 V at clock 24.5 against 0.1202 V at 0 pF, 2.2% low. The ac loop of the charge
+amplifier is not the limit: the stability bench gives 608 kHz of loop bandwidth in that configuration, a
+0.26 us time constant. Cause: the sense crossbar. At ss, 0 C and 1.62 V its standard-Vt NMOS and PMOS both
+sit near threshold with their terminals near 0.84 V, and the gate pair measured 126 kohm (own operating
+point), so each sense node, 12.5 pF with 10 pF of parasitic and the self-test bank, settled through 1.6 us.
+The charge left on the sense node when it opened at clock 24 was lost to the integrator. The sense nodes
+also carried that residue into the next frame's servo window, the likely source of the servo errors that
+alternated from frame to frame in the first build; they no longer alternate with the fix. Fix: the crossbar's NMOS devices are lvt, as the reset switches already were (18 kohm with the PMOS at
+the same point); the PMOS devices stay standard Vt for their leakage. Own runs: the integrator then held
+0.1203 V at 10 pF, parasitic_shift read 0.43% FS at slow_cold and 0.35 at fast_hot, nonlinearity 0.003 and
+0.41, and the convert bench's servo errors at slow_cold stayed between 0.04 and 0.38% in every frame (all
+with the refiner of the previous note).
+
 ## Self-test code 11 started from the servo's floor
 Case: in the selftest bench, which raises TEST after a frame with TEST low and no sensor, code 11 read
 1.29% FS at tt and 2.22 at slow_cold (CI run of d1aeec6), the largest self-test errors. Cause: with no
@@ -510,3 +546,22 @@ at w = 100 instead of 10 took the stability bench's margins only to 77.0 and 74.
 charge to 1.09 fC at tt but stopped the bench at slow_cold and fast_hot, and a crash is no catch. Fix: the
 planted fault is the comparator's six cross-coupled fingers a side, which read comparator_offset -1.38% FS
 against 1 at tt (own run of block_comparator, 20 samples) and fails its row in CI.
+
+## First converting frame's servo update at fast_hot
+Case: in the CI run of 2c5739f the convert bench's servo error at fast_hot read -0.24% in the first
+converting frame's window and -0.73% in the second's, although an update with g near 0.7 should have taken
+the first -0.24% to about -0.07%; the parasitic bench showed the same (-0.14 then -0.58%). An own linearity
+run at fast_hot with the integrator saved read the first frame's ramp slope 0.9% below the later frames',
+which reads +FS 0.9% FS high and gives most of the 0.41% FS nonlinearity there. Cause: the ramp generator's
+gate latch joins the mirror gate vm to the hold node vh from each update until the next ramp (UP or DN).
+The calibration frame has no ramps, so its second window and the first converting frame's window run with vm
+joined, while every later window runs with vm floating, as an own run of the convert deck at fast_hot with
+the latch's join gate saved showed (joined from the calibration update to clock 24.5 of frame 1). The two
+states settle to different equilibria, and the first converting update steps from one to the other.
+Tried: SRV as a third clear input of the latch, so that vm floats in every window (own runs at fast_hot): the
+servo errors of the convert run read -0.00, -0.10, +0.17 and then +0.25% in every frame, and nonlinearity
+0.33% FS (0.28 at tt); but the ramp generator's block bench, which holds a window with vm joined on purpose,
+stopped with 'timestep too small' at an SMP2 edge at tt, as it does at four crossings (the latch's NOR gains
+a fourth stacked device and another floating inner node). Not taken; the block bench and its generator need
+that change with it (signoff/pending, servo_equilibrium).
+

@@ -9,23 +9,25 @@ entered PW twice: 2.2% FS sigma from the comparator alone.
 
 ## Results
 
-All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI runs of
-d1aeec6 and 629e82f (2026-12-24), which read the same. The row offset is the larger end of the mean plus or minus 3 sigma.
+All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI run of
+2c5739f (2026-12-24). The row offset is the larger end of the mean plus or minus 3 sigma as the sign-off
+command prints it (+1.83); the lower end, -2.00, is the larger in size, and both are within 3.
 
 | bench | what it holds | mean | sigma | 3 sigma about the mean |
 |---|---|---|---|---|
-| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | 0.24% FS | 0.42% FS | 1.51% FS (-1.03 to +1.51) |
+| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | -0.08% FS | 0.64% FS | -2.00 to +1.83% FS |
 | block_comparator (row comparator_offset) | the comparator alone on a triangle at the converting slope | -0.06% FS | 0.27% FS | -0.87 to +0.74% FS |
 
-The first build read 7.06% FS on the same row, the decks' old step settings (trtol 1, charge tolerance
-1e-14) 1.98% FS with a sigma of 0.62, and trtol 7 with a charge tolerance of 1e-15 (CI run of 26ebd49)
-1.71% FS with a sigma of 0.50.
+The first build read 7.06% FS on the same row. With PW edges still on the step grid (next section) the CI
+runs of d1aeec6 and 629e82f read 1.51% FS with a sigma of 0.42, and the decks' older step settings 1.98% FS
+with a sigma of 0.62: the grid hid part of the spread, which the refined edges now show.
 
 ## Where it comes from
 
 The comparator's share by the budget is 1.0% FS of 3 sigma, and it takes 0.80 (0.27 sigma). Taking the two
-benches' draws as independent, the rest of the circuit gives sqrt(0.42^2 - 0.27^2) = 0.32% FS sigma, about
-1.0% FS of 3 sigma against its share of 1.0, and that includes the step noise below. One sample was traced (sample 1, 0.52% FS, own runs of its
+benches' draws as independent, the rest of the circuit gives sqrt(0.64^2 - 0.27^2) = 0.58% FS sigma, about
+1.7% FS of 3 sigma against its share of 1.0, so the rest of the circuit, not the comparator, holds the
+larger part. One sample was traced (sample 1, 0.52% FS, own runs of its
 deck with the comparator's nodes probed): the integrator's zero-crossing interval, taken from OUTP - OUTN
 against its level at the end of AZ, reads +0.46% FS of it, and the comparator adds +0.05%. After the reset
 opened the outputs moved 0.63 mV while the amplifier's 4.6 mV of input offset in that sample settled, and
@@ -53,3 +55,7 @@ them with 20 fF removed the step noise but doubled the comparator's mismatch spr
 CMP still falls within one accepted step, so each PW edge lands on the step grid and a sample carries up to
 one 100 ns step (0.64% FS) of quantisation (doc/design_notes.md); the offset bench keeps the 100 ns cap for
 its CPU time.
+That quantisation is gone: each whole-circuit bench now posts a breakpoint every 10 ns while the
+comparator's output stage turns over (benches/include/refine.spice, doc/design_notes.md), so a PW edge lies
+within a few ns of where the circuit puts it, and the sigma above holds the circuit's spread with little
+step noise in it.
