@@ -4,11 +4,13 @@
 * The amplifier's virtual grounds: INP and INN held at VCM, currents measured.
 * OUTP and OUTN emulate the amplifier output as the whole circuit shows it at tt: Vod rises under
 * I_S, and at the plate edge (5.5) both outputs jump, OUTP 0.26 V above VDD for 50 ns (the jump
-* scales with VDD), then settle. Frames: 0 zero window from preset, 1 calibration frame of three
-* zero windows, 2 zero window with the mirror gate vm still joined to vh, 3 zero window on the held
-* gate (ramp currents), 4 Vod(15) - Vod(5) = +20 mV, 5 zero window with the output common mode at
-* 15 20 mV above the earlier windows', 6 and 7 no plate charge (+0.6 V), 8 the floor. UP and DN
-* run as in a converting frame, so vm is joined from each update to the ramp and held after.
+* scales with VDD), then settle. Frames: 0 zero window from preset, 1 calibration frame of two
+* zero windows at clocks 12 and 36, 2 zero window after calibration, 3 zero window with ramps (ramp currents),
+* 4 Vod(15) - Vod(5) = +20 mV, 5 zero window with the output common mode at 15 20 mV above the
+* earlier windows', 6 and 7 no plate charge (+0.6 V), 8 the floor. UP and DN run as in a converting
+* frame; vm is joined from each update to the next SRV or ramp and held after.
+* OUTP and OUTN come through 100 ohm, the amplifier's closed-loop output, and the supply through
+* 0.5 ohm: with ideal sources there the step control failed at SMP2 edges (timestep too small).
 * A zero window has Vod(15) = Vod(5); its update charge is what the update puts on the hold
 * capacitor, read from x - vh where x has settled, before and after the update.
 .param T=1.5625u
@@ -17,7 +19,8 @@
 * failed at some sample edges (timestep too small); at 1e16 ohm it leaks 0.08 fA from the hold nodes.
 .option gmin=1e-15 reltol=1e-5 rshunt=1e16 method=gear
 VDD VDD 0 {vdd}
-VDDR VDDR 0 {vdd}
+VDDR VDDR_s 0 {vdd}
+RDDR VDDR_s VDDR 0.5
 IB VDD IBIAS 100n
 XB VDD 0 IBIAS VCM VBN VBP VCN VCP biasgen
 XRG VDDR 0 INP INN OUTP OUTN SRV SMP1 SMP2 UPD UP DN RSTH VCM VBN VBP VCN VCP rampgen
@@ -25,146 +28,136 @@ EP ip 0 VCM 0 1
 EN in 0 VCM 0 1
 VIP ip INP 0
 VIN in INN 0
-VOP OUTP 0 PWL(
+VOP OUTP_s 0 PWL(
 + 0u 0.8 3.124844u 0.8 3.125u 0.8 8.59375u 0.85005 8.595313u {0.85005+0.7395*vdd/1.8}
 + 8.596875u {0.85005+0.879*vdd/1.8} 8.598437u {0.85005+0.961*vdd/1.8} 8.601562u {0.85005+1.079*vdd/1.8} 8.604688u {0.85005+1.174*vdd/1.8} 8.609375u {0.85005+1.197*vdd/1.8}
 + 8.617188u {0.85005+1.1515*vdd/1.8} 8.625u {0.85005+1.102*vdd/1.8} 8.640625u {0.85005+1.018*vdd/1.8} 8.65625u {0.85005+0.945*vdd/1.8} 8.6875u {0.85005+0.809*vdd/1.8}
 + 8.71875u {0.85005+0.6775*vdd/1.8} 8.75u {0.85005+0.5455*vdd/1.8} 8.828125u {0.85005+0.279*vdd/1.8} 8.90625u {0.85005+0.121*vdd/1.8} 9.0625u {0.85005+-0.0005*vdd/1.8}
 + 9.21875u {0.85005+-0.06*vdd/1.8} 9.375u {0.85005+-0.08*vdd/1.8} 10.15625u {0.85005+-0.0765*vdd/1.8} 10.9375u {0.85005+-0.097*vdd/1.8} 12.5u {0.85005+-0.141*vdd/1.8}
-+ 15.625u 0.79453 23.4375u 0.8429 25u 0.84431 25.02u 0.8 103.1248u 0.8
-+ 103.125u 0.8 108.5938u 0.85005 108.5953u {0.85005+0.7395*vdd/1.8} 108.5969u {0.85005+0.879*vdd/1.8} 108.5984u {0.85005+0.961*vdd/1.8}
-+ 108.6016u {0.85005+1.079*vdd/1.8} 108.6047u {0.85005+1.174*vdd/1.8} 108.6094u {0.85005+1.197*vdd/1.8} 108.6172u {0.85005+1.1515*vdd/1.8} 108.625u {0.85005+1.102*vdd/1.8}
-+ 108.6406u {0.85005+1.018*vdd/1.8} 108.6563u {0.85005+0.945*vdd/1.8} 108.6875u {0.85005+0.809*vdd/1.8} 108.7188u {0.85005+0.6775*vdd/1.8} 108.75u {0.85005+0.5455*vdd/1.8}
-+ 108.8281u {0.85005+0.279*vdd/1.8} 108.9063u {0.85005+0.121*vdd/1.8} 109.0625u {0.85005+-0.0005*vdd/1.8} 109.2188u {0.85005+-0.06*vdd/1.8} 109.375u {0.85005+-0.08*vdd/1.8}
-+ 110.1563u {0.85005+-0.0765*vdd/1.8} 110.9375u {0.85005+-0.097*vdd/1.8} 112.5u {0.85005+-0.141*vdd/1.8} 115.625u 0.79453 123.4375u 0.8429
-+ 125u 0.84431 125.02u 0.8 128.125u 0.8 133.5938u 0.85005 133.5953u {0.85005+0.7395*vdd/1.8}
-+ 133.5969u {0.85005+0.879*vdd/1.8} 133.5984u {0.85005+0.961*vdd/1.8} 133.6016u {0.85005+1.079*vdd/1.8} 133.6047u {0.85005+1.174*vdd/1.8} 133.6094u {0.85005+1.197*vdd/1.8}
-+ 133.6172u {0.85005+1.1515*vdd/1.8} 133.625u {0.85005+1.102*vdd/1.8} 133.6406u {0.85005+1.018*vdd/1.8} 133.6562u {0.85005+0.945*vdd/1.8} 133.6875u {0.85005+0.809*vdd/1.8}
-+ 133.7188u {0.85005+0.6775*vdd/1.8} 133.75u {0.85005+0.5455*vdd/1.8} 133.8281u {0.85005+0.279*vdd/1.8} 133.9063u {0.85005+0.121*vdd/1.8} 134.0625u {0.85005+-0.0005*vdd/1.8}
-+ 134.2188u {0.85005+-0.06*vdd/1.8} 134.375u {0.85005+-0.08*vdd/1.8} 135.1562u {0.85005+-0.0765*vdd/1.8} 135.9375u {0.85005+-0.097*vdd/1.8} 137.5u {0.85005+-0.141*vdd/1.8}
-+ 140.625u 0.79453 148.4375u 0.8429 150u 0.84431 150.02u 0.8 153.125u 0.8
-+ 158.5938u 0.85005 158.5953u {0.85005+0.7395*vdd/1.8} 158.5969u {0.85005+0.879*vdd/1.8} 158.5984u {0.85005+0.961*vdd/1.8} 158.6016u {0.85005+1.079*vdd/1.8}
-+ 158.6047u {0.85005+1.174*vdd/1.8} 158.6094u {0.85005+1.197*vdd/1.8} 158.6172u {0.85005+1.1515*vdd/1.8} 158.625u {0.85005+1.102*vdd/1.8} 158.6406u {0.85005+1.018*vdd/1.8}
-+ 158.6563u {0.85005+0.945*vdd/1.8} 158.6875u {0.85005+0.809*vdd/1.8} 158.7188u {0.85005+0.6775*vdd/1.8} 158.75u {0.85005+0.5455*vdd/1.8} 158.8281u {0.85005+0.279*vdd/1.8}
-+ 158.9062u {0.85005+0.121*vdd/1.8} 159.0625u {0.85005+-0.0005*vdd/1.8} 159.2188u {0.85005+-0.06*vdd/1.8} 159.375u {0.85005+-0.08*vdd/1.8} 160.1562u {0.85005+-0.0765*vdd/1.8}
-+ 160.9375u {0.85005+-0.097*vdd/1.8} 162.5u {0.85005+-0.141*vdd/1.8} 165.625u 0.79453 173.4375u 0.8429 175u 0.84431
-+ 175.02u 0.8 203.1248u 0.8 203.125u 0.8 208.5938u 0.85005 208.5953u {0.85005+0.7395*vdd/1.8}
-+ 208.5969u {0.85005+0.879*vdd/1.8} 208.5984u {0.85005+0.961*vdd/1.8} 208.6016u {0.85005+1.079*vdd/1.8} 208.6047u {0.85005+1.174*vdd/1.8} 208.6094u {0.85005+1.197*vdd/1.8}
-+ 208.6172u {0.85005+1.1515*vdd/1.8} 208.625u {0.85005+1.102*vdd/1.8} 208.6406u {0.85005+1.018*vdd/1.8} 208.6562u {0.85005+0.945*vdd/1.8} 208.6875u {0.85005+0.809*vdd/1.8}
-+ 208.7188u {0.85005+0.6775*vdd/1.8} 208.75u {0.85005+0.5455*vdd/1.8} 208.8281u {0.85005+0.279*vdd/1.8} 208.9062u {0.85005+0.121*vdd/1.8} 209.0625u {0.85005+-0.0005*vdd/1.8}
-+ 209.2188u {0.85005+-0.06*vdd/1.8} 209.375u {0.85005+-0.08*vdd/1.8} 210.1562u {0.85005+-0.0765*vdd/1.8} 210.9375u {0.85005+-0.097*vdd/1.8} 212.5u {0.85005+-0.141*vdd/1.8}
-+ 215.625u 0.79453 223.4375u 0.8429 225u 0.84431 225.02u 0.8 303.1248u 0.8
-+ 303.125u 0.8 308.5938u 0.85005 308.5953u {0.85005+0.7395*vdd/1.8} 308.5969u {0.85005+0.879*vdd/1.8} 308.5984u {0.85005+0.961*vdd/1.8}
-+ 308.6016u {0.85005+1.079*vdd/1.8} 308.6047u {0.85005+1.174*vdd/1.8} 308.6094u {0.85005+1.197*vdd/1.8} 308.6172u {0.85005+1.1515*vdd/1.8} 308.625u {0.85005+1.102*vdd/1.8}
-+ 308.6406u {0.85005+1.018*vdd/1.8} 308.6562u {0.85005+0.945*vdd/1.8} 308.6875u {0.85005+0.809*vdd/1.8} 308.7188u {0.85005+0.6775*vdd/1.8} 308.75u {0.85005+0.5455*vdd/1.8}
-+ 308.8281u {0.85005+0.279*vdd/1.8} 308.9062u {0.85005+0.121*vdd/1.8} 309.0625u {0.85005+-0.0005*vdd/1.8} 309.2188u {0.85005+-0.06*vdd/1.8} 309.375u {0.85005+-0.08*vdd/1.8}
-+ 310.1562u {0.85005+-0.0765*vdd/1.8} 310.9375u {0.85005+-0.097*vdd/1.8} 312.5u {0.85005+-0.141*vdd/1.8} 315.625u 0.79453 323.4375u 0.8429
-+ 325u 0.84431 325.02u 0.8 403.1248u 0.8 403.125u 0.8 408.5938u 0.85005
-+ 408.5953u {0.85005+0.7395*vdd/1.8} 408.5969u {0.85005+0.879*vdd/1.8} 408.5984u {0.85005+0.961*vdd/1.8} 408.6016u {0.85005+1.079*vdd/1.8} 408.6047u {0.85005+1.174*vdd/1.8}
-+ 408.6094u {0.85005+1.197*vdd/1.8} 408.6172u {0.85005+1.1515*vdd/1.8} 408.625u {0.85005+1.102*vdd/1.8} 408.6406u {0.85005+1.018*vdd/1.8} 408.6563u {0.85005+0.945*vdd/1.8}
-+ 408.6875u {0.85005+0.809*vdd/1.8} 408.7188u {0.85005+0.6775*vdd/1.8} 408.75u {0.85005+0.5455*vdd/1.8} 408.8281u {0.85005+0.279*vdd/1.8} 408.9062u {0.85005+0.121*vdd/1.8}
-+ 409.0625u {0.85005+-0.0005*vdd/1.8} 409.2187u {0.85005+-0.06*vdd/1.8} 409.375u {0.85005+-0.08*vdd/1.8} 410.1563u {0.85005+-0.0765*vdd/1.8} 410.9375u {0.85005+-0.097*vdd/1.8}
-+ 412.5u {0.85005+-0.141*vdd/1.8} 415.625u 0.79739 423.4375u 0.8529 425u 0.85574 425.02u 0.8
-+ 503.1248u 0.8 503.125u 0.8 508.5938u 0.85005 508.5953u {0.85005+0.7395*vdd/1.8} 508.5969u {0.85005+0.879*vdd/1.8}
-+ 508.5984u {0.85005+0.961*vdd/1.8} 508.6016u {0.85005+1.079*vdd/1.8} 508.6047u {0.85005+1.174*vdd/1.8} 508.6094u {0.85005+1.197*vdd/1.8} 508.6172u {0.85005+1.1515*vdd/1.8}
-+ 508.625u {0.85005+1.102*vdd/1.8} 508.6406u {0.85005+1.018*vdd/1.8} 508.6563u {0.85005+0.945*vdd/1.8} 508.6875u {0.85005+0.809*vdd/1.8} 508.7187u {0.85005+0.6775*vdd/1.8}
-+ 508.75u {0.85005+0.5455*vdd/1.8} 508.8281u {0.85005+0.279*vdd/1.8} 508.9062u {0.85005+0.121*vdd/1.8} 509.0625u {0.85005+-0.0005*vdd/1.8} 509.2188u {0.85005+-0.06*vdd/1.8}
-+ 509.375u {0.85005+-0.08*vdd/1.8} 510.1562u {0.85005+-0.0765*vdd/1.8} 510.9375u {0.85005+-0.097*vdd/1.8} 512.5u {0.85005+-0.141*vdd/1.8} 515.625u 0.79453
-+ 523.4375u 0.8629 525u 0.86431 525.02u 0.8 603.1248u 0.8 603.125u 0.8
-+ 623.4375u 1.19 625u 1.22 625.02u 0.8 703.1248u 0.8 703.125u 0.8
-+ 723.4375u 1.19 725u 1.22 725.02u 0.8 803.1248u 0.8 803.125u 0.8
-+ 808.5938u 0.85005 808.5953u {0.85005+0.7395*vdd/1.8} 808.5969u {0.85005+0.879*vdd/1.8} 808.5984u {0.85005+0.961*vdd/1.8} 808.6016u {0.85005+1.079*vdd/1.8}
-+ 808.6047u {0.85005+1.174*vdd/1.8} 808.6094u {0.85005+1.197*vdd/1.8} 808.6172u {0.85005+1.1515*vdd/1.8} 808.625u {0.85005+1.102*vdd/1.8} 808.6406u {0.85005+1.018*vdd/1.8}
-+ 808.6562u {0.85005+0.945*vdd/1.8} 808.6875u {0.85005+0.809*vdd/1.8} 808.7188u {0.85005+0.6775*vdd/1.8} 808.75u {0.85005+0.5455*vdd/1.8} 808.8281u {0.85005+0.279*vdd/1.8}
-+ 808.9063u {0.85005+0.121*vdd/1.8} 809.0625u {0.85005+-0.0005*vdd/1.8} 809.2188u {0.85005+-0.06*vdd/1.8} 809.375u {0.85005+-0.08*vdd/1.8} 810.1562u {0.85005+-0.0765*vdd/1.8}
-+ 810.9375u {0.85005+-0.097*vdd/1.8} 812.5u {0.85005+-0.141*vdd/1.8} 815.625u 0.79453 823.4375u 0.8429 825u 0.84431
-+ 825.02u 0.8)
-VON OUTN 0 PWL(
++ 15.625u 0.79453 23.4375u 0.8429 25u 0.84431 25.02u 0.8 121.8748u 0.8
++ 121.875u 0.8 127.3438u 0.85005 127.3453u {0.85005+0.7395*vdd/1.8} 127.3469u {0.85005+0.879*vdd/1.8} 127.3484u {0.85005+0.961*vdd/1.8}
++ 127.3516u {0.85005+1.079*vdd/1.8} 127.3547u {0.85005+1.174*vdd/1.8} 127.3594u {0.85005+1.197*vdd/1.8} 127.3672u {0.85005+1.1515*vdd/1.8} 127.375u {0.85005+1.102*vdd/1.8}
++ 127.3906u {0.85005+1.018*vdd/1.8} 127.4063u {0.85005+0.945*vdd/1.8} 127.4375u {0.85005+0.809*vdd/1.8} 127.4688u {0.85005+0.6775*vdd/1.8} 127.5u {0.85005+0.5455*vdd/1.8}
++ 127.5781u {0.85005+0.279*vdd/1.8} 127.6562u {0.85005+0.121*vdd/1.8} 127.8125u {0.85005+-0.0005*vdd/1.8} 127.9688u {0.85005+-0.06*vdd/1.8} 128.125u {0.85005+-0.08*vdd/1.8}
++ 128.9062u {0.85005+-0.0765*vdd/1.8} 129.6875u {0.85005+-0.097*vdd/1.8} 131.25u {0.85005+-0.141*vdd/1.8} 134.375u 0.79453 142.1875u 0.8429
++ 143.75u 0.84431 143.77u 0.8 159.375u 0.8 164.8438u 0.85005 164.8453u {0.85005+0.7395*vdd/1.8}
++ 164.8469u {0.85005+0.879*vdd/1.8} 164.8484u {0.85005+0.961*vdd/1.8} 164.8516u {0.85005+1.079*vdd/1.8} 164.8547u {0.85005+1.174*vdd/1.8} 164.8594u {0.85005+1.197*vdd/1.8}
++ 164.8672u {0.85005+1.1515*vdd/1.8} 164.875u {0.85005+1.102*vdd/1.8} 164.8906u {0.85005+1.018*vdd/1.8} 164.9062u {0.85005+0.945*vdd/1.8} 164.9375u {0.85005+0.809*vdd/1.8}
++ 164.9688u {0.85005+0.6775*vdd/1.8} 165u {0.85005+0.5455*vdd/1.8} 165.0781u {0.85005+0.279*vdd/1.8} 165.1563u {0.85005+0.121*vdd/1.8} 165.3125u {0.85005+-0.0005*vdd/1.8}
++ 165.4688u {0.85005+-0.06*vdd/1.8} 165.625u {0.85005+-0.08*vdd/1.8} 166.4062u {0.85005+-0.0765*vdd/1.8} 167.1875u {0.85005+-0.097*vdd/1.8} 168.75u {0.85005+-0.141*vdd/1.8}
++ 171.875u 0.79453 179.6875u 0.8429 181.25u 0.84431 181.27u 0.8 203.1248u 0.8
++ 203.125u 0.8 208.5938u 0.85005 208.5953u {0.85005+0.7395*vdd/1.8} 208.5969u {0.85005+0.879*vdd/1.8} 208.5984u {0.85005+0.961*vdd/1.8}
++ 208.6016u {0.85005+1.079*vdd/1.8} 208.6047u {0.85005+1.174*vdd/1.8} 208.6094u {0.85005+1.197*vdd/1.8} 208.6172u {0.85005+1.1515*vdd/1.8} 208.625u {0.85005+1.102*vdd/1.8}
++ 208.6406u {0.85005+1.018*vdd/1.8} 208.6562u {0.85005+0.945*vdd/1.8} 208.6875u {0.85005+0.809*vdd/1.8} 208.7188u {0.85005+0.6775*vdd/1.8} 208.75u {0.85005+0.5455*vdd/1.8}
++ 208.8281u {0.85005+0.279*vdd/1.8} 208.9062u {0.85005+0.121*vdd/1.8} 209.0625u {0.85005+-0.0005*vdd/1.8} 209.2188u {0.85005+-0.06*vdd/1.8} 209.375u {0.85005+-0.08*vdd/1.8}
++ 210.1562u {0.85005+-0.0765*vdd/1.8} 210.9375u {0.85005+-0.097*vdd/1.8} 212.5u {0.85005+-0.141*vdd/1.8} 215.625u 0.79453 223.4375u 0.8429
++ 225u 0.84431 225.02u 0.8 303.1248u 0.8 303.125u 0.8 308.5938u 0.85005
++ 308.5953u {0.85005+0.7395*vdd/1.8} 308.5969u {0.85005+0.879*vdd/1.8} 308.5984u {0.85005+0.961*vdd/1.8} 308.6016u {0.85005+1.079*vdd/1.8} 308.6047u {0.85005+1.174*vdd/1.8}
++ 308.6094u {0.85005+1.197*vdd/1.8} 308.6172u {0.85005+1.1515*vdd/1.8} 308.625u {0.85005+1.102*vdd/1.8} 308.6406u {0.85005+1.018*vdd/1.8} 308.6562u {0.85005+0.945*vdd/1.8}
++ 308.6875u {0.85005+0.809*vdd/1.8} 308.7188u {0.85005+0.6775*vdd/1.8} 308.75u {0.85005+0.5455*vdd/1.8} 308.8281u {0.85005+0.279*vdd/1.8} 308.9062u {0.85005+0.121*vdd/1.8}
++ 309.0625u {0.85005+-0.0005*vdd/1.8} 309.2188u {0.85005+-0.06*vdd/1.8} 309.375u {0.85005+-0.08*vdd/1.8} 310.1562u {0.85005+-0.0765*vdd/1.8} 310.9375u {0.85005+-0.097*vdd/1.8}
++ 312.5u {0.85005+-0.141*vdd/1.8} 315.625u 0.79453 323.4375u 0.8429 325u 0.84431 325.02u 0.8
++ 403.1248u 0.8 403.125u 0.8 408.5938u 0.85005 408.5953u {0.85005+0.7395*vdd/1.8} 408.5969u {0.85005+0.879*vdd/1.8}
++ 408.5984u {0.85005+0.961*vdd/1.8} 408.6016u {0.85005+1.079*vdd/1.8} 408.6047u {0.85005+1.174*vdd/1.8} 408.6094u {0.85005+1.197*vdd/1.8} 408.6172u {0.85005+1.1515*vdd/1.8}
++ 408.625u {0.85005+1.102*vdd/1.8} 408.6406u {0.85005+1.018*vdd/1.8} 408.6563u {0.85005+0.945*vdd/1.8} 408.6875u {0.85005+0.809*vdd/1.8} 408.7188u {0.85005+0.6775*vdd/1.8}
++ 408.75u {0.85005+0.5455*vdd/1.8} 408.8281u {0.85005+0.279*vdd/1.8} 408.9062u {0.85005+0.121*vdd/1.8} 409.0625u {0.85005+-0.0005*vdd/1.8} 409.2187u {0.85005+-0.06*vdd/1.8}
++ 409.375u {0.85005+-0.08*vdd/1.8} 410.1563u {0.85005+-0.0765*vdd/1.8} 410.9375u {0.85005+-0.097*vdd/1.8} 412.5u {0.85005+-0.141*vdd/1.8} 415.625u 0.79739
++ 423.4375u 0.8529 425u 0.85574 425.02u 0.8 503.1248u 0.8 503.125u 0.8
++ 508.5938u 0.85005 508.5953u {0.85005+0.7395*vdd/1.8} 508.5969u {0.85005+0.879*vdd/1.8} 508.5984u {0.85005+0.961*vdd/1.8} 508.6016u {0.85005+1.079*vdd/1.8}
++ 508.6047u {0.85005+1.174*vdd/1.8} 508.6094u {0.85005+1.197*vdd/1.8} 508.6172u {0.85005+1.1515*vdd/1.8} 508.625u {0.85005+1.102*vdd/1.8} 508.6406u {0.85005+1.018*vdd/1.8}
++ 508.6563u {0.85005+0.945*vdd/1.8} 508.6875u {0.85005+0.809*vdd/1.8} 508.7187u {0.85005+0.6775*vdd/1.8} 508.75u {0.85005+0.5455*vdd/1.8} 508.8281u {0.85005+0.279*vdd/1.8}
++ 508.9062u {0.85005+0.121*vdd/1.8} 509.0625u {0.85005+-0.0005*vdd/1.8} 509.2188u {0.85005+-0.06*vdd/1.8} 509.375u {0.85005+-0.08*vdd/1.8} 510.1562u {0.85005+-0.0765*vdd/1.8}
++ 510.9375u {0.85005+-0.097*vdd/1.8} 512.5u {0.85005+-0.141*vdd/1.8} 515.625u 0.79453 523.4375u 0.8629 525u 0.86431
++ 525.02u 0.8 603.1248u 0.8 603.125u 0.8 623.4375u 1.19 625u 1.22
++ 625.02u 0.8 703.1248u 0.8 703.125u 0.8 723.4375u 1.19 725u 1.22
++ 725.02u 0.8 803.1248u 0.8 803.125u 0.8 808.5938u 0.85005 808.5953u {0.85005+0.7395*vdd/1.8}
++ 808.5969u {0.85005+0.879*vdd/1.8} 808.5984u {0.85005+0.961*vdd/1.8} 808.6016u {0.85005+1.079*vdd/1.8} 808.6047u {0.85005+1.174*vdd/1.8} 808.6094u {0.85005+1.197*vdd/1.8}
++ 808.6172u {0.85005+1.1515*vdd/1.8} 808.625u {0.85005+1.102*vdd/1.8} 808.6406u {0.85005+1.018*vdd/1.8} 808.6562u {0.85005+0.945*vdd/1.8} 808.6875u {0.85005+0.809*vdd/1.8}
++ 808.7188u {0.85005+0.6775*vdd/1.8} 808.75u {0.85005+0.5455*vdd/1.8} 808.8281u {0.85005+0.279*vdd/1.8} 808.9063u {0.85005+0.121*vdd/1.8} 809.0625u {0.85005+-0.0005*vdd/1.8}
++ 809.2188u {0.85005+-0.06*vdd/1.8} 809.375u {0.85005+-0.08*vdd/1.8} 810.1562u {0.85005+-0.0765*vdd/1.8} 810.9375u {0.85005+-0.097*vdd/1.8} 812.5u {0.85005+-0.141*vdd/1.8}
++ 815.625u 0.79453 823.4375u 0.8429 825u 0.84431 825.02u 0.8)
+ROP OUTP_s OUTP 100
+VON OUTN_s 0 PWL(
 + 0u 0.8 3.124844u 0.8 3.125u 0.8 8.59375u 0.74995 8.595313u {0.74995+0.5745*vdd/1.8}
 + 8.596875u {0.74995+0.431*vdd/1.8} 8.598437u {0.74995+0.255*vdd/1.8} 8.601562u {0.74995+-0.029*vdd/1.8} 8.604688u {0.74995+-0.126*vdd/1.8} 8.609375u {0.74995+-0.163*vdd/1.8}
 + 8.617188u {0.74995+-0.1795*vdd/1.8} 8.625u {0.74995+-0.186*vdd/1.8} 8.640625u {0.74995+-0.202*vdd/1.8} 8.65625u {0.74995+-0.217*vdd/1.8} 8.6875u {0.74995+-0.251*vdd/1.8}
 + 8.71875u {0.74995+-0.2835*vdd/1.8} 8.75u {0.74995+-0.3155*vdd/1.8} 8.828125u {0.74995+-0.373*vdd/1.8} 8.90625u {0.74995+-0.397*vdd/1.8} 9.0625u {0.74995+-0.3915*vdd/1.8}
 + 9.21875u {0.74995+-0.378*vdd/1.8} 9.375u {0.74995+-0.364*vdd/1.8} 10.15625u {0.74995+-0.2995*vdd/1.8} 10.9375u {0.74995+-0.235*vdd/1.8} 12.5u {0.74995+-0.107*vdd/1.8}
-+ 15.625u 0.7228 23.4375u 0.7571 25u 0.75569 25.02u 0.8 103.1248u 0.8
-+ 103.125u 0.8 108.5938u 0.74995 108.5953u {0.74995+0.5745*vdd/1.8} 108.5969u {0.74995+0.431*vdd/1.8} 108.5984u {0.74995+0.255*vdd/1.8}
-+ 108.6016u {0.74995+-0.029*vdd/1.8} 108.6047u {0.74995+-0.126*vdd/1.8} 108.6094u {0.74995+-0.163*vdd/1.8} 108.6172u {0.74995+-0.1795*vdd/1.8} 108.625u {0.74995+-0.186*vdd/1.8}
-+ 108.6406u {0.74995+-0.202*vdd/1.8} 108.6563u {0.74995+-0.217*vdd/1.8} 108.6875u {0.74995+-0.251*vdd/1.8} 108.7188u {0.74995+-0.2835*vdd/1.8} 108.75u {0.74995+-0.3155*vdd/1.8}
-+ 108.8281u {0.74995+-0.373*vdd/1.8} 108.9063u {0.74995+-0.397*vdd/1.8} 109.0625u {0.74995+-0.3915*vdd/1.8} 109.2188u {0.74995+-0.378*vdd/1.8} 109.375u {0.74995+-0.364*vdd/1.8}
-+ 110.1563u {0.74995+-0.2995*vdd/1.8} 110.9375u {0.74995+-0.235*vdd/1.8} 112.5u {0.74995+-0.107*vdd/1.8} 115.625u 0.7228 123.4375u 0.7571
-+ 125u 0.75569 125.02u 0.8 128.125u 0.8 133.5938u 0.74995 133.5953u {0.74995+0.5745*vdd/1.8}
-+ 133.5969u {0.74995+0.431*vdd/1.8} 133.5984u {0.74995+0.255*vdd/1.8} 133.6016u {0.74995+-0.029*vdd/1.8} 133.6047u {0.74995+-0.126*vdd/1.8} 133.6094u {0.74995+-0.163*vdd/1.8}
-+ 133.6172u {0.74995+-0.1795*vdd/1.8} 133.625u {0.74995+-0.186*vdd/1.8} 133.6406u {0.74995+-0.202*vdd/1.8} 133.6562u {0.74995+-0.217*vdd/1.8} 133.6875u {0.74995+-0.251*vdd/1.8}
-+ 133.7188u {0.74995+-0.2835*vdd/1.8} 133.75u {0.74995+-0.3155*vdd/1.8} 133.8281u {0.74995+-0.373*vdd/1.8} 133.9063u {0.74995+-0.397*vdd/1.8} 134.0625u {0.74995+-0.3915*vdd/1.8}
-+ 134.2188u {0.74995+-0.378*vdd/1.8} 134.375u {0.74995+-0.364*vdd/1.8} 135.1562u {0.74995+-0.2995*vdd/1.8} 135.9375u {0.74995+-0.235*vdd/1.8} 137.5u {0.74995+-0.107*vdd/1.8}
-+ 140.625u 0.7228 148.4375u 0.7571 150u 0.75569 150.02u 0.8 153.125u 0.8
-+ 158.5938u 0.74995 158.5953u {0.74995+0.5745*vdd/1.8} 158.5969u {0.74995+0.431*vdd/1.8} 158.5984u {0.74995+0.255*vdd/1.8} 158.6016u {0.74995+-0.029*vdd/1.8}
-+ 158.6047u {0.74995+-0.126*vdd/1.8} 158.6094u {0.74995+-0.163*vdd/1.8} 158.6172u {0.74995+-0.1795*vdd/1.8} 158.625u {0.74995+-0.186*vdd/1.8} 158.6406u {0.74995+-0.202*vdd/1.8}
-+ 158.6563u {0.74995+-0.217*vdd/1.8} 158.6875u {0.74995+-0.251*vdd/1.8} 158.7188u {0.74995+-0.2835*vdd/1.8} 158.75u {0.74995+-0.3155*vdd/1.8} 158.8281u {0.74995+-0.373*vdd/1.8}
-+ 158.9062u {0.74995+-0.397*vdd/1.8} 159.0625u {0.74995+-0.3915*vdd/1.8} 159.2188u {0.74995+-0.378*vdd/1.8} 159.375u {0.74995+-0.364*vdd/1.8} 160.1562u {0.74995+-0.2995*vdd/1.8}
-+ 160.9375u {0.74995+-0.235*vdd/1.8} 162.5u {0.74995+-0.107*vdd/1.8} 165.625u 0.7228 173.4375u 0.7571 175u 0.75569
-+ 175.02u 0.8 203.1248u 0.8 203.125u 0.8 208.5938u 0.74995 208.5953u {0.74995+0.5745*vdd/1.8}
-+ 208.5969u {0.74995+0.431*vdd/1.8} 208.5984u {0.74995+0.255*vdd/1.8} 208.6016u {0.74995+-0.029*vdd/1.8} 208.6047u {0.74995+-0.126*vdd/1.8} 208.6094u {0.74995+-0.163*vdd/1.8}
-+ 208.6172u {0.74995+-0.1795*vdd/1.8} 208.625u {0.74995+-0.186*vdd/1.8} 208.6406u {0.74995+-0.202*vdd/1.8} 208.6562u {0.74995+-0.217*vdd/1.8} 208.6875u {0.74995+-0.251*vdd/1.8}
-+ 208.7188u {0.74995+-0.2835*vdd/1.8} 208.75u {0.74995+-0.3155*vdd/1.8} 208.8281u {0.74995+-0.373*vdd/1.8} 208.9062u {0.74995+-0.397*vdd/1.8} 209.0625u {0.74995+-0.3915*vdd/1.8}
-+ 209.2188u {0.74995+-0.378*vdd/1.8} 209.375u {0.74995+-0.364*vdd/1.8} 210.1562u {0.74995+-0.2995*vdd/1.8} 210.9375u {0.74995+-0.235*vdd/1.8} 212.5u {0.74995+-0.107*vdd/1.8}
-+ 215.625u 0.7228 223.4375u 0.7571 225u 0.75569 225.02u 0.8 303.1248u 0.8
-+ 303.125u 0.8 308.5938u 0.74995 308.5953u {0.74995+0.5745*vdd/1.8} 308.5969u {0.74995+0.431*vdd/1.8} 308.5984u {0.74995+0.255*vdd/1.8}
-+ 308.6016u {0.74995+-0.029*vdd/1.8} 308.6047u {0.74995+-0.126*vdd/1.8} 308.6094u {0.74995+-0.163*vdd/1.8} 308.6172u {0.74995+-0.1795*vdd/1.8} 308.625u {0.74995+-0.186*vdd/1.8}
-+ 308.6406u {0.74995+-0.202*vdd/1.8} 308.6562u {0.74995+-0.217*vdd/1.8} 308.6875u {0.74995+-0.251*vdd/1.8} 308.7188u {0.74995+-0.2835*vdd/1.8} 308.75u {0.74995+-0.3155*vdd/1.8}
-+ 308.8281u {0.74995+-0.373*vdd/1.8} 308.9062u {0.74995+-0.397*vdd/1.8} 309.0625u {0.74995+-0.3915*vdd/1.8} 309.2188u {0.74995+-0.378*vdd/1.8} 309.375u {0.74995+-0.364*vdd/1.8}
-+ 310.1562u {0.74995+-0.2995*vdd/1.8} 310.9375u {0.74995+-0.235*vdd/1.8} 312.5u {0.74995+-0.107*vdd/1.8} 315.625u 0.7228 323.4375u 0.7571
-+ 325u 0.75569 325.02u 0.8 403.1248u 0.8 403.125u 0.8 408.5938u 0.74995
-+ 408.5953u {0.74995+0.5745*vdd/1.8} 408.5969u {0.74995+0.431*vdd/1.8} 408.5984u {0.74995+0.255*vdd/1.8} 408.6016u {0.74995+-0.029*vdd/1.8} 408.6047u {0.74995+-0.126*vdd/1.8}
-+ 408.6094u {0.74995+-0.163*vdd/1.8} 408.6172u {0.74995+-0.1795*vdd/1.8} 408.625u {0.74995+-0.186*vdd/1.8} 408.6406u {0.74995+-0.202*vdd/1.8} 408.6563u {0.74995+-0.217*vdd/1.8}
-+ 408.6875u {0.74995+-0.251*vdd/1.8} 408.7188u {0.74995+-0.2835*vdd/1.8} 408.75u {0.74995+-0.3155*vdd/1.8} 408.8281u {0.74995+-0.373*vdd/1.8} 408.9062u {0.74995+-0.397*vdd/1.8}
-+ 409.0625u {0.74995+-0.3915*vdd/1.8} 409.2187u {0.74995+-0.378*vdd/1.8} 409.375u {0.74995+-0.364*vdd/1.8} 410.1563u {0.74995+-0.2995*vdd/1.8} 410.9375u {0.74995+-0.235*vdd/1.8}
-+ 412.5u {0.74995+-0.107*vdd/1.8} 415.625u 0.71995 423.4375u 0.7471 425u 0.74426 425.02u 0.8
-+ 503.1248u 0.8 503.125u 0.8 508.5938u 0.74995 508.5953u {0.74995+0.5745*vdd/1.8} 508.5969u {0.74995+0.431*vdd/1.8}
-+ 508.5984u {0.74995+0.255*vdd/1.8} 508.6016u {0.74995+-0.029*vdd/1.8} 508.6047u {0.74995+-0.126*vdd/1.8} 508.6094u {0.74995+-0.163*vdd/1.8} 508.6172u {0.74995+-0.1795*vdd/1.8}
-+ 508.625u {0.74995+-0.186*vdd/1.8} 508.6406u {0.74995+-0.202*vdd/1.8} 508.6563u {0.74995+-0.217*vdd/1.8} 508.6875u {0.74995+-0.251*vdd/1.8} 508.7187u {0.74995+-0.2835*vdd/1.8}
-+ 508.75u {0.74995+-0.3155*vdd/1.8} 508.8281u {0.74995+-0.373*vdd/1.8} 508.9062u {0.74995+-0.397*vdd/1.8} 509.0625u {0.74995+-0.3915*vdd/1.8} 509.2188u {0.74995+-0.378*vdd/1.8}
-+ 509.375u {0.74995+-0.364*vdd/1.8} 510.1562u {0.74995+-0.2995*vdd/1.8} 510.9375u {0.74995+-0.235*vdd/1.8} 512.5u {0.74995+-0.107*vdd/1.8} 515.625u 0.7228
-+ 523.4375u 0.7771 525u 0.77569 525.02u 0.8 603.1248u 0.8 603.125u 0.8
-+ 623.4375u 0.41 625u 0.38 625.02u 0.8 703.1248u 0.8 703.125u 0.8
-+ 723.4375u 0.41 725u 0.38 725.02u 0.8 803.1248u 0.8 803.125u 0.8
-+ 808.5938u 0.74995 808.5953u {0.74995+0.5745*vdd/1.8} 808.5969u {0.74995+0.431*vdd/1.8} 808.5984u {0.74995+0.255*vdd/1.8} 808.6016u {0.74995+-0.029*vdd/1.8}
-+ 808.6047u {0.74995+-0.126*vdd/1.8} 808.6094u {0.74995+-0.163*vdd/1.8} 808.6172u {0.74995+-0.1795*vdd/1.8} 808.625u {0.74995+-0.186*vdd/1.8} 808.6406u {0.74995+-0.202*vdd/1.8}
-+ 808.6562u {0.74995+-0.217*vdd/1.8} 808.6875u {0.74995+-0.251*vdd/1.8} 808.7188u {0.74995+-0.2835*vdd/1.8} 808.75u {0.74995+-0.3155*vdd/1.8} 808.8281u {0.74995+-0.373*vdd/1.8}
-+ 808.9063u {0.74995+-0.397*vdd/1.8} 809.0625u {0.74995+-0.3915*vdd/1.8} 809.2188u {0.74995+-0.378*vdd/1.8} 809.375u {0.74995+-0.364*vdd/1.8} 810.1562u {0.74995+-0.2995*vdd/1.8}
-+ 810.9375u {0.74995+-0.235*vdd/1.8} 812.5u {0.74995+-0.107*vdd/1.8} 815.625u 0.7228 823.4375u 0.7571 825u 0.75569
-+ 825.02u 0.8)
++ 15.625u 0.7228 23.4375u 0.7571 25u 0.75569 25.02u 0.8 121.8748u 0.8
++ 121.875u 0.8 127.3438u 0.74995 127.3453u {0.74995+0.5745*vdd/1.8} 127.3469u {0.74995+0.431*vdd/1.8} 127.3484u {0.74995+0.255*vdd/1.8}
++ 127.3516u {0.74995+-0.029*vdd/1.8} 127.3547u {0.74995+-0.126*vdd/1.8} 127.3594u {0.74995+-0.163*vdd/1.8} 127.3672u {0.74995+-0.1795*vdd/1.8} 127.375u {0.74995+-0.186*vdd/1.8}
++ 127.3906u {0.74995+-0.202*vdd/1.8} 127.4063u {0.74995+-0.217*vdd/1.8} 127.4375u {0.74995+-0.251*vdd/1.8} 127.4688u {0.74995+-0.2835*vdd/1.8} 127.5u {0.74995+-0.3155*vdd/1.8}
++ 127.5781u {0.74995+-0.373*vdd/1.8} 127.6562u {0.74995+-0.397*vdd/1.8} 127.8125u {0.74995+-0.3915*vdd/1.8} 127.9688u {0.74995+-0.378*vdd/1.8} 128.125u {0.74995+-0.364*vdd/1.8}
++ 128.9062u {0.74995+-0.2995*vdd/1.8} 129.6875u {0.74995+-0.235*vdd/1.8} 131.25u {0.74995+-0.107*vdd/1.8} 134.375u 0.7228 142.1875u 0.7571
++ 143.75u 0.75569 143.77u 0.8 159.375u 0.8 164.8438u 0.74995 164.8453u {0.74995+0.5745*vdd/1.8}
++ 164.8469u {0.74995+0.431*vdd/1.8} 164.8484u {0.74995+0.255*vdd/1.8} 164.8516u {0.74995+-0.029*vdd/1.8} 164.8547u {0.74995+-0.126*vdd/1.8} 164.8594u {0.74995+-0.163*vdd/1.8}
++ 164.8672u {0.74995+-0.1795*vdd/1.8} 164.875u {0.74995+-0.186*vdd/1.8} 164.8906u {0.74995+-0.202*vdd/1.8} 164.9062u {0.74995+-0.217*vdd/1.8} 164.9375u {0.74995+-0.251*vdd/1.8}
++ 164.9688u {0.74995+-0.2835*vdd/1.8} 165u {0.74995+-0.3155*vdd/1.8} 165.0781u {0.74995+-0.373*vdd/1.8} 165.1563u {0.74995+-0.397*vdd/1.8} 165.3125u {0.74995+-0.3915*vdd/1.8}
++ 165.4688u {0.74995+-0.378*vdd/1.8} 165.625u {0.74995+-0.364*vdd/1.8} 166.4062u {0.74995+-0.2995*vdd/1.8} 167.1875u {0.74995+-0.235*vdd/1.8} 168.75u {0.74995+-0.107*vdd/1.8}
++ 171.875u 0.7228 179.6875u 0.7571 181.25u 0.75569 181.27u 0.8 203.1248u 0.8
++ 203.125u 0.8 208.5938u 0.74995 208.5953u {0.74995+0.5745*vdd/1.8} 208.5969u {0.74995+0.431*vdd/1.8} 208.5984u {0.74995+0.255*vdd/1.8}
++ 208.6016u {0.74995+-0.029*vdd/1.8} 208.6047u {0.74995+-0.126*vdd/1.8} 208.6094u {0.74995+-0.163*vdd/1.8} 208.6172u {0.74995+-0.1795*vdd/1.8} 208.625u {0.74995+-0.186*vdd/1.8}
++ 208.6406u {0.74995+-0.202*vdd/1.8} 208.6562u {0.74995+-0.217*vdd/1.8} 208.6875u {0.74995+-0.251*vdd/1.8} 208.7188u {0.74995+-0.2835*vdd/1.8} 208.75u {0.74995+-0.3155*vdd/1.8}
++ 208.8281u {0.74995+-0.373*vdd/1.8} 208.9062u {0.74995+-0.397*vdd/1.8} 209.0625u {0.74995+-0.3915*vdd/1.8} 209.2188u {0.74995+-0.378*vdd/1.8} 209.375u {0.74995+-0.364*vdd/1.8}
++ 210.1562u {0.74995+-0.2995*vdd/1.8} 210.9375u {0.74995+-0.235*vdd/1.8} 212.5u {0.74995+-0.107*vdd/1.8} 215.625u 0.7228 223.4375u 0.7571
++ 225u 0.75569 225.02u 0.8 303.1248u 0.8 303.125u 0.8 308.5938u 0.74995
++ 308.5953u {0.74995+0.5745*vdd/1.8} 308.5969u {0.74995+0.431*vdd/1.8} 308.5984u {0.74995+0.255*vdd/1.8} 308.6016u {0.74995+-0.029*vdd/1.8} 308.6047u {0.74995+-0.126*vdd/1.8}
++ 308.6094u {0.74995+-0.163*vdd/1.8} 308.6172u {0.74995+-0.1795*vdd/1.8} 308.625u {0.74995+-0.186*vdd/1.8} 308.6406u {0.74995+-0.202*vdd/1.8} 308.6562u {0.74995+-0.217*vdd/1.8}
++ 308.6875u {0.74995+-0.251*vdd/1.8} 308.7188u {0.74995+-0.2835*vdd/1.8} 308.75u {0.74995+-0.3155*vdd/1.8} 308.8281u {0.74995+-0.373*vdd/1.8} 308.9062u {0.74995+-0.397*vdd/1.8}
++ 309.0625u {0.74995+-0.3915*vdd/1.8} 309.2188u {0.74995+-0.378*vdd/1.8} 309.375u {0.74995+-0.364*vdd/1.8} 310.1562u {0.74995+-0.2995*vdd/1.8} 310.9375u {0.74995+-0.235*vdd/1.8}
++ 312.5u {0.74995+-0.107*vdd/1.8} 315.625u 0.7228 323.4375u 0.7571 325u 0.75569 325.02u 0.8
++ 403.1248u 0.8 403.125u 0.8 408.5938u 0.74995 408.5953u {0.74995+0.5745*vdd/1.8} 408.5969u {0.74995+0.431*vdd/1.8}
++ 408.5984u {0.74995+0.255*vdd/1.8} 408.6016u {0.74995+-0.029*vdd/1.8} 408.6047u {0.74995+-0.126*vdd/1.8} 408.6094u {0.74995+-0.163*vdd/1.8} 408.6172u {0.74995+-0.1795*vdd/1.8}
++ 408.625u {0.74995+-0.186*vdd/1.8} 408.6406u {0.74995+-0.202*vdd/1.8} 408.6563u {0.74995+-0.217*vdd/1.8} 408.6875u {0.74995+-0.251*vdd/1.8} 408.7188u {0.74995+-0.2835*vdd/1.8}
++ 408.75u {0.74995+-0.3155*vdd/1.8} 408.8281u {0.74995+-0.373*vdd/1.8} 408.9062u {0.74995+-0.397*vdd/1.8} 409.0625u {0.74995+-0.3915*vdd/1.8} 409.2187u {0.74995+-0.378*vdd/1.8}
++ 409.375u {0.74995+-0.364*vdd/1.8} 410.1563u {0.74995+-0.2995*vdd/1.8} 410.9375u {0.74995+-0.235*vdd/1.8} 412.5u {0.74995+-0.107*vdd/1.8} 415.625u 0.71995
++ 423.4375u 0.7471 425u 0.74426 425.02u 0.8 503.1248u 0.8 503.125u 0.8
++ 508.5938u 0.74995 508.5953u {0.74995+0.5745*vdd/1.8} 508.5969u {0.74995+0.431*vdd/1.8} 508.5984u {0.74995+0.255*vdd/1.8} 508.6016u {0.74995+-0.029*vdd/1.8}
++ 508.6047u {0.74995+-0.126*vdd/1.8} 508.6094u {0.74995+-0.163*vdd/1.8} 508.6172u {0.74995+-0.1795*vdd/1.8} 508.625u {0.74995+-0.186*vdd/1.8} 508.6406u {0.74995+-0.202*vdd/1.8}
++ 508.6563u {0.74995+-0.217*vdd/1.8} 508.6875u {0.74995+-0.251*vdd/1.8} 508.7187u {0.74995+-0.2835*vdd/1.8} 508.75u {0.74995+-0.3155*vdd/1.8} 508.8281u {0.74995+-0.373*vdd/1.8}
++ 508.9062u {0.74995+-0.397*vdd/1.8} 509.0625u {0.74995+-0.3915*vdd/1.8} 509.2188u {0.74995+-0.378*vdd/1.8} 509.375u {0.74995+-0.364*vdd/1.8} 510.1562u {0.74995+-0.2995*vdd/1.8}
++ 510.9375u {0.74995+-0.235*vdd/1.8} 512.5u {0.74995+-0.107*vdd/1.8} 515.625u 0.7228 523.4375u 0.7771 525u 0.77569
++ 525.02u 0.8 603.1248u 0.8 603.125u 0.8 623.4375u 0.41 625u 0.38
++ 625.02u 0.8 703.1248u 0.8 703.125u 0.8 723.4375u 0.41 725u 0.38
++ 725.02u 0.8 803.1248u 0.8 803.125u 0.8 808.5938u 0.74995 808.5953u {0.74995+0.5745*vdd/1.8}
++ 808.5969u {0.74995+0.431*vdd/1.8} 808.5984u {0.74995+0.255*vdd/1.8} 808.6016u {0.74995+-0.029*vdd/1.8} 808.6047u {0.74995+-0.126*vdd/1.8} 808.6094u {0.74995+-0.163*vdd/1.8}
++ 808.6172u {0.74995+-0.1795*vdd/1.8} 808.625u {0.74995+-0.186*vdd/1.8} 808.6406u {0.74995+-0.202*vdd/1.8} 808.6562u {0.74995+-0.217*vdd/1.8} 808.6875u {0.74995+-0.251*vdd/1.8}
++ 808.7188u {0.74995+-0.2835*vdd/1.8} 808.75u {0.74995+-0.3155*vdd/1.8} 808.8281u {0.74995+-0.373*vdd/1.8} 808.9063u {0.74995+-0.397*vdd/1.8} 809.0625u {0.74995+-0.3915*vdd/1.8}
++ 809.2188u {0.74995+-0.378*vdd/1.8} 809.375u {0.74995+-0.364*vdd/1.8} 810.1562u {0.74995+-0.2995*vdd/1.8} 810.9375u {0.74995+-0.235*vdd/1.8} 812.5u {0.74995+-0.107*vdd/1.8}
++ 815.625u 0.7228 823.4375u 0.7571 825u 0.75569 825.02u 0.8)
+RON OUTN_s OUTN 100
 * Each control through 1 kohm, a kit buffer's output: with ideal sources on the gates the step
 * control failed at some sample edges (timestep too small on the RSTH source's branch).
 VSRV SRV_s 0 PWL(
-+ 0 {vdd} 24.21875u {vdd} 24.22875u 0 99.21875u 0 99.22875u {vdd} 174.2188u {vdd} 174.2287u 0
-+ 199.2188u 0 199.2288u {vdd} 224.2188u {vdd} 224.2287u 0 299.2188u 0 299.2287u {vdd} 324.2188u {vdd} 324.2287u 0
-+ 399.2188u 0 399.2287u {vdd} 424.2188u {vdd} 424.2287u 0 499.2188u 0 499.2287u {vdd} 524.2188u {vdd} 524.2287u 0
-+ 599.2188u 0 599.2287u {vdd} 624.2188u {vdd} 624.2287u 0 699.2188u 0 699.2288u {vdd} 724.2188u {vdd} 724.2287u 0
-+ 799.2188u 0 799.2287u {vdd} 824.2188u {vdd} 824.2288u 0)
++ 0 {vdd} 24.21875u {vdd} 24.22875u 0 117.9688u 0 117.9788u {vdd} 142.9688u {vdd} 142.9787u 0
++ 155.4688u 0 155.4787u {vdd} 180.4688u {vdd} 180.4788u 0 199.2188u 0 199.2288u {vdd} 224.2188u {vdd} 224.2287u 0
++ 299.2188u 0 299.2287u {vdd} 324.2188u {vdd} 324.2287u 0 399.2188u 0 399.2287u {vdd} 424.2188u {vdd} 424.2287u 0
++ 499.2188u 0 499.2287u {vdd} 524.2188u {vdd} 524.2287u 0 599.2188u 0 599.2287u {vdd} 624.2188u {vdd} 624.2287u 0
++ 699.2188u 0 699.2288u {vdd} 724.2188u {vdd} 724.2287u 0 799.2188u 0 799.2287u {vdd} 824.2188u {vdd} 824.2288u 0)
 RSRV SRV_s SRV 1k
 VS1 SMP1_s 0 PWL(
 + 0 0 6.25u 0 6.26u {vdd} 7.8125u {vdd} 7.8225u 0
-+ 106.25u 0 106.26u {vdd} 107.8125u {vdd} 107.8225u 0 131.25u 0 131.26u {vdd} 132.8125u {vdd} 132.8225u 0
-+ 156.25u 0 156.26u {vdd} 157.8125u {vdd} 157.8225u 0 206.25u 0 206.26u {vdd} 207.8125u {vdd} 207.8225u 0
-+ 306.25u 0 306.26u {vdd} 307.8125u {vdd} 307.8225u 0 406.25u 0 406.26u {vdd} 407.8125u {vdd} 407.8225u 0
-+ 506.25u 0 506.26u {vdd} 507.8125u {vdd} 507.8225u 0 606.25u 0 606.26u {vdd} 607.8125u {vdd} 607.8225u 0
-+ 706.25u 0 706.26u {vdd} 707.8125u {vdd} 707.8225u 0 806.25u 0 806.26u {vdd} 807.8125u {vdd} 807.8225u 0)
++ 125u 0 125.01u {vdd} 126.5625u {vdd} 126.5725u 0 162.5u 0 162.51u {vdd} 164.0625u {vdd} 164.0725u 0
++ 206.25u 0 206.26u {vdd} 207.8125u {vdd} 207.8225u 0 306.25u 0 306.26u {vdd} 307.8125u {vdd} 307.8225u 0
++ 406.25u 0 406.26u {vdd} 407.8125u {vdd} 407.8225u 0 506.25u 0 506.26u {vdd} 507.8125u {vdd} 507.8225u 0
++ 606.25u 0 606.26u {vdd} 607.8125u {vdd} 607.8225u 0 706.25u 0 706.26u {vdd} 707.8125u {vdd} 707.8225u 0
++ 806.25u 0 806.26u {vdd} 807.8125u {vdd} 807.8225u 0)
 RS1 SMP1_s SMP1 1k
 VS2 SMP2_s 0 PWL(
 + 0 0 21.875u 0 21.885u {vdd} 23.4375u {vdd} 23.4475u 0
-+ 121.875u 0 121.885u {vdd} 123.4375u {vdd} 123.4475u 0 146.875u 0 146.885u {vdd} 148.4375u {vdd} 148.4475u 0
-+ 171.875u 0 171.885u {vdd} 173.4375u {vdd} 173.4475u 0 221.875u 0 221.885u {vdd} 223.4375u {vdd} 223.4475u 0
-+ 321.875u 0 321.885u {vdd} 323.4375u {vdd} 323.4475u 0 421.875u 0 421.885u {vdd} 423.4375u {vdd} 423.4475u 0
-+ 521.875u 0 521.885u {vdd} 523.4375u {vdd} 523.4475u 0 621.875u 0 621.885u {vdd} 623.4375u {vdd} 623.4475u 0
-+ 721.875u 0 721.885u {vdd} 723.4375u {vdd} 723.4475u 0 821.875u 0 821.885u {vdd} 823.4375u {vdd} 823.4475u 0)
++ 140.625u 0 140.635u {vdd} 142.1875u {vdd} 142.1975u 0 178.125u 0 178.135u {vdd} 179.6875u {vdd} 179.6975u 0
++ 221.875u 0 221.885u {vdd} 223.4375u {vdd} 223.4475u 0 321.875u 0 321.885u {vdd} 323.4375u {vdd} 323.4475u 0
++ 421.875u 0 421.885u {vdd} 423.4375u {vdd} 423.4475u 0 521.875u 0 521.885u {vdd} 523.4375u {vdd} 523.4475u 0
++ 621.875u 0 621.885u {vdd} 623.4375u {vdd} 623.4475u 0 721.875u 0 721.885u {vdd} 723.4375u {vdd} 723.4475u 0
++ 821.875u 0 821.885u {vdd} 823.4375u {vdd} 823.4475u 0)
 RS2 SMP2_s SMP2 1k
 VUPD UPD_s 0 PWL(
 + 0 0 25u 0 25.01u {vdd} 26.5625u {vdd} 26.5725u 0
-+ 125u 0 125.01u {vdd} 126.5625u {vdd} 126.5725u 0 150u 0 150.01u {vdd} 151.5625u {vdd} 151.5725u 0
-+ 175u 0 175.01u {vdd} 176.5625u {vdd} 176.5725u 0 225u 0 225.01u {vdd} 226.5625u {vdd} 226.5725u 0
-+ 325u 0 325.01u {vdd} 326.5625u {vdd} 326.5725u 0 425u 0 425.01u {vdd} 426.5625u {vdd} 426.5725u 0
-+ 525u 0 525.01u {vdd} 526.5625u {vdd} 526.5725u 0 625u 0 625.01u {vdd} 626.5625u {vdd} 626.5725u 0
-+ 725u 0 725.01u {vdd} 726.5625u {vdd} 726.5725u 0 825u 0 825.01u {vdd} 826.5625u {vdd} 826.5725u 0)
++ 143.75u 0 143.76u {vdd} 145.3125u {vdd} 145.3225u 0 181.25u 0 181.26u {vdd} 182.8125u {vdd} 182.8225u 0
++ 225u 0 225.01u {vdd} 226.5625u {vdd} 226.5725u 0 325u 0 325.01u {vdd} 326.5625u {vdd} 326.5725u 0
++ 425u 0 425.01u {vdd} 426.5625u {vdd} 426.5725u 0 525u 0 525.01u {vdd} 526.5625u {vdd} 526.5725u 0
++ 625u 0 625.01u {vdd} 626.5625u {vdd} 626.5725u 0 725u 0 725.01u {vdd} 726.5625u {vdd} 726.5725u 0
++ 825u 0 825.01u {vdd} 826.5625u {vdd} 826.5725u 0)
 RUPD UPD_s UPD 1k
 VUP UP_s 0 PWL(
 + 0 0 49.21875u 0 49.22875u {vdd} 71.09375u {vdd} 71.10375u 0
@@ -193,7 +186,7 @@ tran 10n 826.5625u 0 20n
 let vxh = v(xrg.x) - v(xrg.vh)
 let vhm = v(xrg.vh) - v(xrg.vm)
 * a failed meas keeps its old value: start each from a flag and check it
-foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ip5 in5 ip6 in6 ip7 in7 ip8 in8 ipd ind ipu inu idd vh1d vh1c vmj vma vmb vhb qa0 qb0 qa1 qb1 qa2 qb2 qa3 qb3 qa4 qb4 qa5 qb5 qa6 qb6 qa7 qb7 vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo vopk
+foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ip5 in5 ip6 in6 ip7 in7 ip8 in8 ipd ind ipu inu idd vh1d vh1c vmj vma vmb vhb qa0 qb0 qa1 qb1 qa2 qb2 qa3 qb3 qa4 qb4 qa5 qb5 qa6 qb6 vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo vopk
   let $m = 1e30
 end
 * servo current in each frame's window, clocks 6 to 15
@@ -233,20 +226,18 @@ meas tran vhb avg v(xrg.vh) from=340.625u to=342.1875u
 * x - vh before and after each zero update
 meas tran qa0 avg vxh from=18.75u to=21.09375u
 meas tran qb0 avg vxh from=35.15625u to=37.5u
-meas tran qa1 avg vxh from=118.75u to=121.0938u
-meas tran qb1 avg vxh from=143.75u to=146.0938u
-meas tran qa2 avg vxh from=143.75u to=146.0938u
-meas tran qb2 avg vxh from=168.75u to=171.0938u
-meas tran qa3 avg vxh from=168.75u to=171.0938u
-meas tran qb3 avg vxh from=185.1563u to=187.5u
-meas tran qa4 avg vxh from=218.75u to=221.0938u
-meas tran qb4 avg vxh from=235.1562u to=237.5u
-meas tran qa5 avg vxh from=318.75u to=321.0938u
-meas tran qb5 avg vxh from=335.1562u to=337.5u
-meas tran qa6 avg vxh from=518.75u to=521.0938u
-meas tran qb6 avg vxh from=535.1562u to=537.5u
-meas tran qa7 avg vxh from=418.75u to=421.0938u
-meas tran qb7 avg vxh from=435.1562u to=437.5u
+meas tran qa1 avg vxh from=137.5u to=139.8438u
+meas tran qb1 avg vxh from=153.125u to=155.4688u
+meas tran qa2 avg vxh from=175u to=177.3438u
+meas tran qb2 avg vxh from=190.625u to=192.9688u
+meas tran qa3 avg vxh from=218.75u to=221.0938u
+meas tran qb3 avg vxh from=235.1562u to=237.5u
+meas tran qa4 avg vxh from=318.75u to=321.0938u
+meas tran qb4 avg vxh from=335.1562u to=337.5u
+meas tran qa5 avg vxh from=518.75u to=521.0938u
+meas tran qb5 avg vxh from=535.1562u to=537.5u
+meas tran qa6 avg vxh from=418.75u to=421.0938u
+meas tran qb6 avg vxh from=435.1562u to=437.5u
 * VCM and VBN disturbance over the run
 meas tran vcm0 avg v(VCM) from=0.78125u to=1.40625u
 meas tran vcmhi max v(VCM) from=3.125u to=825u
@@ -262,7 +253,7 @@ if tfin < 0.00082648
   quit 1
 end
 let bad = 0
-foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ip5 in5 ip6 in6 ip7 in7 ip8 in8 ipd ind ipu inu idd vh1d vh1c vmj vma vmb vhb qa0 qb0 qa1 qb1 qa2 qb2 qa3 qb3 qa4 qb4 qa5 qb5 qa6 qb6 qa7 qb7 vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo vopk
+foreach m ip0 in0 ip1 in1 ip2 in2 ip3 in3 ip4 in4 ip5 in5 ip6 in6 ip7 in7 ip8 in8 ipd ind ipu inu idd vh1d vh1c vmj vma vmb vhb qa0 qb0 qa1 qb1 qa2 qb2 qa3 qb3 qa4 qb4 qa5 qb5 qa6 qb6 vcm0 vcmhi vcmlo vbn0 vbnhi vbnlo vopk
   if $m > 1e29
     echo "ERROR: $m not found"
     let bad = bad + 1
@@ -296,7 +287,6 @@ let q3 = (qb3 - qa3) * ch * 1e15
 let q4 = (qb4 - qa4) * ch * 1e15
 let q5 = (qb5 - qa5) * ch * 1e15
 let q6 = (qb6 - qa6) * ch * 1e15
-let q7 = (qb7 - qa7) * ch * 1e15
 let qabs = abs(q0)
 if qabs > qworst
   let qworst = qabs
@@ -327,18 +317,13 @@ if qabs > qworst
   let qworst = qabs
   let qsigned = q5
 end
-let qabs = abs(q6)
-if qabs > qworst
-  let qworst = qabs
-  let qsigned = q6
-end
 * update gain: vh per volt of Vod(15) - Vod(5), the +20 mV update less the zero one before it
-let dvhv = -(q7 - q5) * 1e-15 / ch / 0.02
+let dvhv = -(q6 - q4) * 1e-15 / ch / 0.02
 * g: fraction of an I_S error removed per update, 2.604 mV of Vod per nA of I_S, with the step
 * of the zero update before it taken off
 let g = -((isg - isz) - (isz - isr)) * 2.604 / 20
 * zero update as Vod(15) - Vod(5) and as servo current
-let voff = q5 * 1e-15 / ch / dvhv * 1e3
+let voff = q4 * 1e-15 / ch / dvhv * 1e3
 let ioff = voff / 2.604
 let drift = (vh1c - vh1d) * 1e6 / (31 * 1.5625)
 let joinres = vmj * 1e3
@@ -368,7 +353,6 @@ echo "update_charge_w2_fc = $&q2"
 echo "update_charge_w3_fc = $&q3"
 echo "update_charge_w4_fc = $&q4"
 echo "update_charge_w5_fc = $&q5"
-echo "update_charge_w6_fc = $&q6"
 echo "update_charge_fc = $&qsigned"
 echo "update_charge_abs_fc = $&qworst"
 echo "update_charge_is_pct = $&qpct"

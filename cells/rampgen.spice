@@ -51,11 +51,14 @@ XI16P ud ui VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 XI16N ud ui VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, delays the joins
 XI17P ui2 ud VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, delays the joins
 XI17N ui2 ud VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, delays the joins
-* Gate latch: set by UPD or RSTH, cleared by UP or DN. The join opens at UPD, before t leaves vr,
-* and closes after the joins open, so vm takes each update once t is back on vr.
-XJ1P jq1 upi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR, latch
+* Gate latch: set by UPD or RSTH, cleared by UP, DN or SRV. The join opens at UPD, before t leaves vr,
+* and closes after the joins open, so vm takes each update once t is back on vr. SRV clears it too, so
+* vm floats in every servo window, calibration windows included, as it does in a converting frame.
+XJ0P jq0 srvi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR, latch
+XJ1P jq1 upi jq0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR, latch
 XJ2P jq2 dni jq1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR, latch
 XJ3P jq jqb jq2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR, latch
+XJ0N jq srvi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR, latch
 XJ1N jq upi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR, latch
 XJ2N jq dni VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR, latch
 XJ3N jq jqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR, latch

@@ -18,15 +18,16 @@ EDGE = [(0.001, 0.165, 0.657), (0.002, 0.448, 0.655), (0.003, 0.706, 0.608), (0.
 SLOPE_WC = 0.0286   # Vod per clock before the edge in the whole circuit
 
 # Frames: (kind, windows); a window is (spike, Vod(15) - Vod(5), output CM change from 5 to 15).
-# conv: one window at 0 and the ramps; cal: windows at 0, 16 and 32, servo on to 47.5.
+# conv: one window at 0 and the ramps; cal: windows at 12 and 36, each with its own SRV, as the
+# sequencer's calibration frame runs them.
 # spike False means no plate charge: Vod rises 60 mV a clock through the window.
-# A calibration frame has no UP or DN, so the mirror gate stays joined through it and through the
-# next frame's window; from the frame after, every window and ramp runs on the gate held since the
-# last join, as in the whole circuit.
+# The mirror gate vm is joined to vh from each update to the next window (SRV) or ramp, so
+# every measured window, calibration windows included, runs on the gate held since the last join, as
+# in the whole circuit.
 FRAMES = [
     ("conv", [(True, 0.0, 0.0)]),      # 0: zero window from preset
-    ("cal", [(True, 0.0, 0.0)] * 3),   # 1: calibration frame, three zero windows
-    ("conv", [(True, 0.0, 0.0)]),      # 2: zero window, gate still joined
+    ("cal", [(True, 0.0, 0.0)] * 2),   # 1: calibration frame, two zero windows
+    ("conv", [(True, 0.0, 0.0)]),      # 2: zero window, first after calibration
     ("conv", [(True, 0.0, 0.0)]),      # 3: zero window on the held gate; ramp currents
     ("conv", [(True, 0.02, 0.0)]),     # 4: +20 mV, update gain
     ("conv", [(True, 0.0, 0.02)]),     # 5: zero window, output CM 20 mV higher at 15 than before
@@ -34,7 +35,8 @@ FRAMES = [
     ("conv", [(False, 0.6, 0.0)]),     # 7: again, down to the floor
     ("conv", [(True, 0.0, 0.0)]),      # 8: floor current
 ]
-ZERO = [(0, 0), (1, 0), (1, 1), (1, 2), (2, 0), (3, 0), (5, 0)]   # (frame, window) with Vod(15) = Vod(5)
+OFF = {"conv": [0], "cal": [12, 36]}   # window starts in the frame, in clocks
+ZERO = [(0, 0), (1, 0), (1, 1), (2, 0), (3, 0), (5, 0)]   # (frame, window) with Vod(15) = Vod(5)
 GAIN = 4   # the +20 mV frame; the zero frame before it is its reference
 
 
@@ -61,7 +63,7 @@ def window(c0, spike, d, dcm):
 pts = [(0.0, 0.0, 0.0, False)]
 for k, (kind, wins) in enumerate(FRAMES):
     for j, (spike, d, dcm) in enumerate(wins):
-        c0 = k * F + 16 * j
+        c0 = k * F + OFF[kind][j]
         if j == 0:
             pts.append((c0 + 2 - 0.0001, 0.0, 0.0, False))
         pts += window(c0, spike, d, dcm)
@@ -101,9 +103,9 @@ def pulses(windows):
 srv, smp1, smp2, upd, up, dn = [], [], [], [], [], []
 for k, (kind, wins) in enumerate(FRAMES):
     o = k * F
-    srv.append((o - 0.5 if k else 0, o + (47.5 if kind == "cal" else 15.5)))
     for j in range(len(wins)):
-        c0 = o + 16 * j
+        c0 = o + OFF[kind][j]
+        srv.append((c0 - 0.5 if c0 else 0, c0 + 15.5))
         smp1.append((c0 + 4, c0 + 5))
         smp2.append((c0 + 14, c0 + 15))
         upd.append((c0 + 16, c0 + 17))
@@ -123,11 +125,13 @@ w.append("""
 * The amplifier's virtual grounds: INP and INN held at VCM, currents measured.
 * OUTP and OUTN emulate the amplifier output as the whole circuit shows it at tt: Vod rises under
 * I_S, and at the plate edge (5.5) both outputs jump, OUTP 0.26 V above VDD for 50 ns (the jump
-* scales with VDD), then settle. Frames: 0 zero window from preset, 1 calibration frame of three
-* zero windows, 2 zero window with the mirror gate vm still joined to vh, 3 zero window on the held
-* gate (ramp currents), 4 Vod(15) - Vod(5) = +20 mV, 5 zero window with the output common mode at
-* 15 20 mV above the earlier windows', 6 and 7 no plate charge (+0.6 V), 8 the floor. UP and DN
-* run as in a converting frame, so vm is joined from each update to the ramp and held after.
+* scales with VDD), then settle. Frames: 0 zero window from preset, 1 calibration frame of two
+* zero windows at clocks 12 and 36, 2 zero window after calibration, 3 zero window with ramps (ramp currents),
+* 4 Vod(15) - Vod(5) = +20 mV, 5 zero window with the output common mode at 15 20 mV above the
+* earlier windows', 6 and 7 no plate charge (+0.6 V), 8 the floor. UP and DN run as in a converting
+* frame; vm is joined from each update to the next SRV or ramp and held after.
+* OUTP and OUTN come through 100 ohm, the amplifier's closed-loop output, and the supply through
+* 0.5 ohm: with ideal sources there the step control failed at SMP2 edges (timestep too small).
 * A zero window has Vod(15) = Vod(5); its update charge is what the update puts on the hold
 * capacitor, read from x - vh where x has settled, before and after the update.
 .param T=1.5625u
@@ -136,7 +140,8 @@ w.append("""
 * failed at some sample edges (timestep too small); at 1e16 ohm it leaks 0.08 fA from the hold nodes.
 .option gmin=1e-15 reltol=1e-5 rshunt=1e16 method=gear
 VDD VDD 0 {vdd}
-VDDR VDDR 0 {vdd}
+VDDR VDDR_s 0 {vdd}
+RDDR VDDR_s VDDR 0.5
 IB VDD IBIAS 100n
 XB VDD 0 IBIAS VCM VBN VBP VCN VCP biasgen
 XRG VDDR 0 INP INN OUTP OUTN SRV SMP1 SMP2 UPD UP DN RSTH VCM VBN VBP VCN VCP rampgen
@@ -144,8 +149,10 @@ EP ip 0 VCM 0 1
 EN in 0 VCM 0 1
 VIP ip INP 0
 VIN in INN 0""")
-w.append("VOP OUTP 0 PWL(\n" + pwl(+1) + ")")
-w.append("VON OUTN 0 PWL(\n" + pwl(-1) + ")")
+w.append("VOP OUTP_s 0 PWL(\n" + pwl(+1) + ")")
+w.append("ROP OUTP_s OUTP 100")
+w.append("VON OUTN_s 0 PWL(\n" + pwl(-1) + ")")
+w.append("RON OUTN_s OUTN 100")
 w.append("* Each control through 1 kohm, a kit buffer's output: with ideal sources on the gates the step")
 w.append("* control failed at some sample edges (timestep too small on the RSTH source's branch).")
 for name, node, lst in (("VSRV", "SRV", srv), ("VS1", "SMP1", smp1), ("VS2", "SMP2", smp2),
@@ -188,10 +195,10 @@ m("vma", "avg", "v(xrg.vm)", R * F + 26, R * F + 27)
 m("vmb", "avg", "v(xrg.vm)", (R + 1) * F + 14.5, (R + 1) * F + 15.5)
 m("vhb", "avg", "v(xrg.vh)", R * F + 26, R * F + 27)
 # x - vh is the hold charge only while x sits at vr, so read it where x has settled: from clock 12,
-# before the second sample kicks vr, to 12 clocks after the update (22.5 in a conversion frame).
+# before the second sample kicks vr, to 22 clocks (calibration) or 22.5 (conversion) from its start.
 for i, (k, j) in enumerate(ZERO + [(GAIN, 0)]):
-    c0 = k * F + 16 * j
-    after = 28 if FRAMES[k][0] == "cal" and j < len(FRAMES[k][1]) - 1 else 22.5
+    c0 = k * F + OFF[FRAMES[k][0]][j]
+    after = 22 if FRAMES[k][0] == "cal" else 22.5
     m("qa%d" % i, "avg", "vxh", c0 + 12, c0 + 13.5)
     m("qb%d" % i, "avg", "vxh", c0 + after, c0 + after + 1.5)
 m("vcm0", "avg", "v(VCM)", 0.5, 0.9)
