@@ -174,7 +174,8 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
        the start of the settling frame to clock 30. With it code 11 read 0.01% FS at tt and slow_cold
        against 1.29 and 2.22 before (own selftest runs); fast_hot stayed at 1.29, two steps of the old
        time grid, and read 0.63 once the benches refined their steps (CI run of 2c5739f).
-     - block_rampgen bench (loop gain per window at each corner); selftest and startup benches
+     - block_rampgen bench (update gain 0.72, 0.71 and 0.70 at the corners in the CI run of eed7960, 0.65
+       to 0.78 at the five crossings); selftest and startup benches
    * - 18
      - With a swap at clock 45.0 a frame at r = -0.4 sets PW after the swap and reads near midscale; with no
        swap it gives no pulse at all.

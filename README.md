@@ -92,37 +92,37 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of 2c5739f on a clean clone,
-whose sources this commit keeps (2026-12-24), at the corners named. The last column is the worst figure as a
+Figures come from the schematic (no block is drawn yet) and from the CI run of eed7960 on a clean clone,
+whose sources this commit keeps (2026-12-25), at the corners named. The last column is the worst figure as a
 share of its limit (of the limit's size for a two-sided row); the aim is 60%. signoff/pending lists each row
 not yet met, and the met rows still above 60%.
 
 | row | limit | tt | slow_cold | fast_hot | met | worst of limit |
 |---|---|---|---|---|---|---|
 | function_typical | at most 5% FS | 0.19 | | | yes | 4% |
-| function | at most 5% FS | 0.19 | 0.17 | 0.35 | yes | 7% |
+| function | at most 5% FS | 0.19 | 0.20 | 0.51 | yes | 10% |
 | single_pulse | 0 frames | 0 | 0 | 0 | yes | |
 | overrange_clip | 0 frames | 0 | 0 | 0 | yes | |
-| zero_error | at most 0.5% FS | 0.05 | 0.04 | 0.09 | yes | 17% |
-| selftest_code0 | at most 5% FS | 0.10 | 0.11 | 0.41 | yes | 8% |
-| selftest_code1 | at most 5% FS | 0.00 | 0.05 | 0.24 | yes | 5% |
-| selftest_code2 | at most 5% FS | 0.10 | 0.19 | 0.18 | yes | 4% |
-| selftest_code3 | at most 5% FS | 0.24 | 0.05 | 0.63 | yes | 13% |
-| nonlinearity | at most 0.5% FS | 0.28 | 0.00 | 0.41 | yes | 82% |
-| parasitic_shift | at most 0.5% FS | 0.40 | 0.43 | 0.35 | yes | 87% |
-| offset | 3 sigma at most 3% FS | 1.83 (20 samples: mean -0.08, sigma 0.64, -2.00 to 1.83) | | | yes | 67% |
+| zero_error | at most 0.5% FS | 0.01 | 0.06 | 0.09 | yes | 17% |
+| selftest_code0 | at most 5% FS | 0.11 | 0.08 | 0.40 | yes | 8% |
+| selftest_code1 | at most 5% FS | 0.02 | 0.11 | 0.18 | yes | 4% |
+| selftest_code2 | at most 5% FS | 0.16 | 0.26 | 0.17 | yes | 5% |
+| selftest_code3 | at most 5% FS | 0.40 | 0.25 | 0.54 | yes | 11% |
+| nonlinearity | at most 0.5% FS | 0.28 | 0.01 | 0.33 | yes | 66% |
+| parasitic_shift | at most 0.5% FS | 0.16 | 0.46 | 0.11 | yes | 91% |
+| offset | 3 sigma at most 3% FS | 2.06 (20 samples: mean 0.11, sigma 0.65, -1.85 to 2.06) | | | yes | 69% |
 | comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes | 87% |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes | 94% |
 | stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes | 27 deg over |
 | stability_cm | at least 45 deg | 85.15 | 85.19 | 85.25 | yes | 40 deg over |
 | startup | at most 3 frames | 3 | 3 | 3 | yes | 100% |
-| servo_update_charge | at most 0.3 fC | 0.094 | 0.191 | 0.128 | yes | 64% |
+| servo_update_charge | at most 0.3 fC | 0.104 | 0.221 | 0.125 | yes | 74% |
 | power | at most 15 uW | 9.97 | | | yes | 66% |
 | power_stretch | at most 8 uW | 9.97 | | | no (stretch) | 125% |
 | view_edges | at most 20 ns | 3.53 | | | yes | 18% |
 | view_pw | at most 10 ns | 1.00 | | | yes | 10% |
 
-Power is 9.24 uW of the co-simulated whole circuit over its converting frame and 0.73 uW of the logic core
+Power is 9.24 uW of the co-simulated whole circuit over its converting frame and 0.74 uW of the logic core
 from the logic bench (0.63 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms at tt
 are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65 fF; doc/noise.md gives each at
 every corner with its contributors. doc/offset.md breaks the offset down. The planted comparator fault
@@ -130,18 +130,20 @@ failed comparator_offset in that run (signoff's faults check). doc/crossings.md 
 five crossings and the convert bench at two of them, from `make crossings`.
 
 The parasitic bench converts +FS with 0 pF on both sense nodes, 10 pF on both, then 0 and 10 pF apart both
-ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read -0.37, +0.23
-and +0.43% FS against it, at fast_hot -0.08, -0.35 and -0.19. Before the sense crossbar's NMOS devices became
-lvt, the sense nodes settled through about 1.6 us at slow_cold and the same row read 3.49% FS there
-(doc/design_notes.md).
+ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read -0.39, +0.23
+and +0.46% FS against it, at tt -0.01, +0.06 and +0.16, at fast_hot +0.08, -0.11 and +0.08. Before the sense
+crossbar's NMOS devices became lvt, the sense nodes settled through about 1.6 us at slow_cold and the same
+row read 3.49% FS there (doc/design_notes.md); the slow_cold figure left follows the servo, whose window
+reads 0.86% high in the frame after the one with 10 pF on both sense nodes.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
-benches for each frame, measured in the frame's window before its update; doc/servo.md gives every frame. From the first converting frame
-it stays within 0.24% at tt, 0.38% at slow_cold and 0.73% at fast_hot in the convert run, and within 0.31,
-0.84 and 0.58% in the parasitic run, where the 0.84% is the slow_cold frame with 0 and 10 pF apart after the
-frame with 10 pF on both. The update gain on the ramp generator's block bench is 0.72, 0.71 and 0.70. The
-first converting frame after calibration still reads its ramp 0.9% below the later frames at fast_hot with
-10 pF (own linearity run with the integrator saved), which is most of the nonlinearity figure there.
+benches for each frame, measured in the frame's window before its update; doc/servo.md gives every frame.
+From the first converting frame it stays within 0.09% at tt, 0.49% at slow_cold and 0.25% at fast_hot in
+the convert run, and within 0.35, 0.86 and 0.35% in the parasitic run. The update gain on the ramp
+generator's block bench is 0.72, 0.71 and 0.70 at the corners and 0.65 to 0.78 at the five crossings. The
+mirror gate floats in every servo window, calibration windows included, since the gate latch clears at SRV;
+before, the first converting window ran with it joined, its update moved I_S by about -0.5% at fast_hot, and
+nonlinearity read 0.41% FS there.
 
 The whole-circuit benches take time steps of up to 100 ns. ngspice lowers its truncation tolerance trtol
 from 7 to 1 whenever a circuit holds an XSPICE device; the decks set it to 14 (`set xtrtol=14`) and take a
@@ -152,12 +154,11 @@ benches that judge a width now post a breakpoint every 10 ns while the comparato
 the same widths within 0.011 clocks with the refiner at 5 or 10 ns and a step cap of 25 or 100 ns (own runs,
 doc/design_notes.md). The power bench, whose figure is no width, runs without it.
 
-That run (`.ci/run`, empty HOME) took 847 s of wall time on 8 cores and 5346 CPU-s (89 minutes) of user
+That run (`.ci/run`, empty HOME) took 862 s of wall time on 8 cores and 5406 CPU-s (90 minutes) of user
 time, nearly all of it ngspice, within the budget of 150 CPU minutes; the run of 629e82f took 122. By run
-folder, in wall seconds of its single-threaded runs: offset 1447 (20 samples), logic deck of the power bench
-801, convert 540, startup 539, parasitic 521, selftest 481, linearity 432, block_comparator 199, noise 157,
-block_rampgen 114, power deck 99, stability 22. The machine was quieter than in the run of 629e82f, which
-with all 8 cores busy adds about a third to the user time of a deck run alone (doc/design_notes.md).
+folder, in wall seconds of its single-threaded runs: offset 1414 (20 samples), logic deck of the power bench
+777 CPU-s, convert 602, startup 603, selftest 525, parasitic 524, linearity 457, block_comparator 227,
+block_rampgen 125, noise 110, power deck 85 CPU-s, stability 21. Other runs shared the machine for part of it.
 
 ## Set-up
 

@@ -500,21 +500,21 @@ each other on a loaded machine, so their times are not comparable with the first
 
 ## Sense nodes unsettled at slow_cold
 Case: at slow_cold parasitic_shift read 3.49% FS with 10 pF on both sense nodes, and nonlinearity 1.31%
-(CI run of 629e82f), while tt read 0 and 0.16. Own run of the parasitic deck at slow_cold with the integrator
-and sense nodes saved: after the excitation edge at clock 18.5 the summing nodes settled with a time constant
-of about 2.4 us at 10 pF (1 us at 0 pF), INP - INN was still 0.91 mV at clock 23.9 and SNS1 - SNS2 2.8 mV, and
+(CI run of 629e82f), while tt read 0 and 0.16. Own run of the parasitic deck at slow_cold with the integrator and
+sense nodes saved: after the excitation edge at clock 18.5 the summing nodes settled with a time constant of
+about 2.4 us at 10 pF (1 us at 0 pF), INP - INN was still 0.91 mV at clock 23.9 and SNS1 - SNS2 2.8 mV, and
 the integrator held 0.1176 V at clock 24.5 against 0.1202 V at 0 pF, 2.2% low. The ac loop of the charge
 amplifier is not the limit: the stability bench gives 608 kHz of loop bandwidth in that configuration, a
-0.26 us time constant. Cause: the sense crossbar. At ss, 0 C and 1.62 V its standard-Vt NMOS and PMOS both
-sit near threshold with their terminals near 0.84 V, and the gate pair measured 126 kohm (own operating
-point), so each sense node, 12.5 pF with 10 pF of parasitic and the self-test bank, settled through 1.6 us.
-The charge left on the sense node when it opened at clock 24 was lost to the integrator. The sense nodes
-also carried that residue into the next frame's servo window, the likely source of the servo errors that
-alternated from frame to frame in the first build; they no longer alternate with the fix. Fix: the crossbar's NMOS devices are lvt, as the reset switches already were (18 kohm with the PMOS at
-the same point); the PMOS devices stay standard Vt for their leakage. Own runs: the integrator then held
-0.1203 V at 10 pF, parasitic_shift read 0.43% FS at slow_cold and 0.35 at fast_hot, nonlinearity 0.003 and
-0.41, and the convert bench's servo errors at slow_cold stayed between 0.04 and 0.38% in every frame (all
-with the refiner of the previous note).
+0.26 us time constant. Cause: the sense crossbar. At ss, 0 C and 1.62 V its standard-Vt NMOS and PMOS both sit near
+threshold with their terminals near 0.84 V, and the gate pair measured 126 kohm (own operating point), so each
+sense node, 12.5 pF with 10 pF of parasitic and the self-test bank, settled through 1.6 us. The charge left on
+the sense node when it opened at clock 24 was lost to the integrator. The sense nodes also carried that
+residue into the next frame's servo window, the likely source of the servo errors that alternated from frame
+to frame in the first build; they no longer alternate with the fix. Fix: the crossbar's NMOS devices are lvt,
+as the reset switches already were (18 kohm with the PMOS at the same point); the PMOS devices stay standard
+Vt for their leakage. Own runs: the integrator then held 0.1203 V at 10 pF, parasitic_shift read 0.43% FS at
+slow_cold and 0.35 at fast_hot, nonlinearity 0.003 and 0.41, and the convert bench's servo errors at slow_cold
+stayed between 0.04 and 0.38% in every frame (all with the refiner of the previous note).
 
 ## Self-test code 11 started from the servo's floor
 Case: in the selftest bench, which raises TEST after a frame with TEST low and no sensor, code 11 read
@@ -536,8 +536,11 @@ crossing_noise).
 Case: the block_rampgen bench stopped with 'timestep too small' at 171.875 us, the SMP2 edge of its third
 calibration window, at four of the five crossings; removing the join dummies, tried as a planted fault, gave
 the same stop at slow_cold and fast_hot. Cause: numerical, in the bench's reltol of 1e-5: the same deck at
-ss 0 C 1.98 V with reltol 1e-4 ran through and read 0.096 fC. Fix: not made yet; the bench needs its tight
-tolerance for the femtocoulomb figure at the sign-off corners (signoff/pending, crossing_rampgen_bench).
+ss 0 C 1.98 V with reltol 1e-4 ran through and read 0.096 fC. Fix, later: the bench's emulated amplifier outputs
+and its supply come through 100 and 0.5 ohm instead of ideal sources, with its calibration frame as the
+sequencer runs it (note on the first converting frame's servo update, below); at reltol 1e-5 it then ran at
+all five crossings and read 0.097 to 0.161 fC and update gains of 0.65 to 0.78 (own run on the sources of
+eed7960).
 
 ## Planted circuit fault candidates that were not caught
 Case: two slips tried before the comparator's cross-coupled fingers. The charge amplifier's cascodes drawn
@@ -558,10 +561,22 @@ The calibration frame has no ramps, so its second window and the first convertin
 joined, while every later window runs with vm floating, as an own run of the convert deck at fast_hot with
 the latch's join gate saved showed (joined from the calibration update to clock 24.5 of frame 1). The two
 states settle to different equilibria, and the first converting update steps from one to the other.
-Tried: SRV as a third clear input of the latch, so that vm floats in every window (own runs at fast_hot): the
-servo errors of the convert run read -0.00, -0.10, +0.17 and then +0.25% in every frame, and nonlinearity
-0.33% FS (0.28 at tt); but the ramp generator's block bench, which holds a window with vm joined on purpose,
-stopped with 'timestep too small' at an SMP2 edge at tt, as it does at four crossings (the latch's NOR gains
-a fourth stacked device and another floating inner node). Not taken; the block bench and its generator need
-that change with it (signoff/pending, servo_equilibrium).
+Attempts, own runs at fast_hot unless named:
+1. SRV as a third clear input of the latch, so that vm floats in every window: the servo errors of the
+   convert run read -0.00, -0.10, +0.17 and then +0.25% in every frame, and nonlinearity 0.33% FS (0.28 at
+   tt); but the ramp generator's block bench stopped with 'timestep too small' at an SMP2 edge at tt. Its
+   calibration frame held SRV high across three windows and their updates, an older sequencer's timing, so
+   SRV cleared the latch while UPD set it.
+2. The clear taken from SMP1, which never meets UPD, through a NOR of UP, DN and SMP1: the block bench still
+   stopped at tt and fast_hot, and the convert run read -0.42% in frames 1 and 2: vm joined from SRV to SMP1
+   still set the first window apart.
+3. Attempt 1's latch, with the block bench's calibration frame rewritten as the sequencer runs it (two windows
+   at clocks 12 and 36, each with its own SRV) and its output and supply sources given 100 and 0.5 ohm: the
+   bench ran at the three corners (update gain 0.72, 0.70 and 0.71, update charge 0.104, 0.125 and 0.221 fC
+   at tt, fast_hot and slow_cold; 0.191 at slow_cold before, from the window after preset) and at all five
+   crossings, where it had stopped at four.
+Taken: attempt 3. The CI run of eed7960 read nonlinearity 0.28, 0.01 and 0.33% FS and parasitic_shift 0.16,
+0.46 and 0.11% FS at tt, slow_cold and fast_hot (0.28, 0.00, 0.41 and 0.40, 0.43, 0.35 before), and the
+fast_hot convert run's servo error no longer steps after frame 1; it settles at +0.25%, where it sat near
++0.06% before, so the -FS frame reads 0.51% FS long and function reads 0.51 there (0.35 before).
 

@@ -10,10 +10,10 @@ all three corners; the OTA and comparator terms are over their shares of the bud
 ## The held mirror gate
 
 The mirror gates sit on their own node vm with 5 pF to VSS. A latch in the ramp generator, set by UPD
-or RSTH and cleared by UP or DN, joins vm to the integrator output vh through a minimum lvt switch from
-the end of each update until the ramp starts; vm is then held through the ramps and the next servo
-window, so the window measures the current the ramps used. Calibration and settling frames have no UP
-or DN, and vm stays joined through them. The integrator's reference vr is held too: 16 pF, moved once a
+or RSTH and cleared by UP, DN or SRV, joins vm to the integrator output vh through a minimum lvt switch
+from the end of each update until the next ramp or servo window; vm is then held through the ramps and
+the next servo window, so the window measures the current the ramps used. The settling and calibration
+frames have no ramps, and SRV opens the join in their windows too (doc/design_notes.md). The integrator's reference vr is held too: 16 pF, moved once a
 frame (in UP) by 3% of its distance from the diode node vd through a 0.5 pF flying capacitor, and tied to
 vd from each preset to the first ramp. The bias chain's noise therefore reaches neither the ramps nor vm.
 

@@ -9,28 +9,32 @@ frame at every corner and crossing.
 
 ## Results
 
-Schematic, from the clean-clone CI run of 2c5739f (2026-12-24) at the corners, and from `make crossings` on
-the same sources at the two convert crossings. Servo error in % of I_S, frame by frame.
+Schematic, from the clean-clone CI run of eed7960 (2026-12-25) at the corners. Servo error in % of I_S,
+frame by frame.
 
 | run | corner | frame 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| convert (5 pF) | tt | -0.15 | -0.24 | 0.02 | 0.07 | 0.08 | 0.08 | 0.07 |
-| convert (5 pF) | slow_cold | 0.38 | 0.03 | 0.10 | 0.12 | 0.12 | 0.12 | 0.10 |
-| convert (5 pF) | fast_hot | -0.24 | -0.73 | 0.04 | 0.07 | 0.06 | 0.06 | 0.05 |
-| convert (5 pF) | ss_70c_1v62 | 0.73 | 0.15 | 0.27 | 0.24 | 0.22 | 0.22 | 0.22 |
-| convert (5 pF) | ss_0c_1v62_rclow | 0.15 | -0.08 | 0.11 | 0.15 | 0.15 | 0.15 | 0.13 |
-| parasitic (0/0, 10/10, 0/10, 10/0 pF) | tt | -0.13 | -0.24 | 0.31 | -0.12 | | | |
-| parasitic | slow_cold | 0.35 | 0.01 | 0.84 | -0.31 | | | |
-| parasitic | fast_hot | -0.14 | -0.58 | -0.10 | 0.16 | | | |
+| convert (5 pF) | tt | -0.08 | -0.09 | 0.06 | 0.07 | 0.08 | 0.08 | 0.07 |
+| convert (5 pF) | slow_cold | 0.49 | 0.13 | 0.14 | 0.13 | 0.13 | 0.12 | 0.10 |
+| convert (5 pF) | fast_hot | -0.00 | -0.10 | 0.17 | 0.25 | 0.25 | 0.25 | 0.25 |
+| parasitic (0/0, 10/10, 0/10, 10/0 pF) | tt | -0.04 | -0.08 | 0.35 | -0.11 | | | |
+| parasitic | slow_cold | 0.47 | 0.11 | 0.86 | -0.30 | | | |
+| parasitic | fast_hot | 0.10 | -0.03 | 0.03 | 0.35 | | | |
 
-Every figure is within 1%. The update gain, from the ramp generator's block bench in the same CI run, is 0.72
-at tt, 0.71 at slow_cold and 0.70 at fast_hot; the bench stops on a numerical failure at four of the five
-crossings, so g is known there only at ff_70c_1v62 (0.67, `make crossings` on the same sources).
+Every figure is within 1%. The update gain from the ramp generator's block bench is 0.72 at tt, 0.71 at
+slow_cold and 0.70 at fast_hot in the same CI run, and at the five crossings (own run of the block bench on
+the same sources, `signoff sim signoff/crossings/ingcap.toml block_rampgen`) 0.78 at ss_0c_1v98, 0.67 at
+ff_70c_1v62, 0.65 at ss_70c_1v62, 0.73 at ss_0c_1v62_rclow and 0.70 at ff_70c_1v98_rchigh: within 0.6 to
+0.9 everywhere. The convert bench on the same sources read at most 0.85% at ss_70c_1v62 (its first
+converting frame; 0.21 to 0.31% after) and 0.19% at ss_0c_1v62_rclow (doc/crossings.md).
 
-The step from frame 1 to frame 2 at fast_hot (-0.24 to -0.73%, and -0.14 to -0.58% in the parasitic run) is
-the first converting update moving the wrong way: the first converting window still runs with the mirror
-gate joined to the hold node, as the calibration windows do, and the later ones with it floating
-(doc/design_notes.md). It stays open in signoff/pending.
+The gate latch that joins the mirror gate vm to the hold node clears at SRV as well as at the ramps, so vm
+floats in every window. Before (CI run of 2c5739f) the calibration windows and the first converting window
+ran with vm joined and the later windows with it floating: at fast_hot the convert run read -0.24% in frame
+1 and -0.73% in frame 2, the first converting update moving I_S the wrong way, and the first frame's ramp
+read 0.9% below the later frames' with 10 pF (doc/design_notes.md).
 
 Before the sense crossbar's NMOS became lvt (CI run of 629e82f) the parasitic run at slow_cold read 1.53% in
-the frame with 0 and 10 pF apart, and the errors alternated in sign from frame to frame.
+the frame with 0 and 10 pF apart, and the errors alternated in sign from frame to frame. What is left at
+slow_cold is the 0.86% of frame 3 in the parasitic run, the first window with 0 and 10 pF apart after one
+with 10 pF on both; not traced yet.
