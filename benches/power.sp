@@ -14,7 +14,7 @@
 XH VDD IBIAS supply
 XC VDD CLK clock_late
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
-XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
+XS PLATE SNS1 SNS2 RATIO CPAR CPAR xdut.VCM sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k

@@ -17,7 +17,7 @@ XC VDD CLK clock
 XDUT VDD 0 CLK IBIAS RSTN TEST CODE1 CODE0 PLATE SNS1 SNS2 PW SYNC ingcap
 * Breakpoints every 10 ns while the comparator turns over, so PW edges leave the step grid
 XREF xdut.xcmp.o xdut.xcmp.ob xdut.UP xdut.DN refine
-XS PLATE SNS1 SNS2 RATIO CPAR CPAR sensor
+XS PLATE SNS1 SNS2 RATIO CPAR CPAR xdut.VCM sensor
 VRSTN rst 0 PWL(0 0 {trstn} 0 {trstn+10n} {vdd} {treset} {vdd} {treset+10n} 0 {treset+3*tclk} 0 {treset+3*tclk+10n} {vdd})
 RRSTN rst RSTN 1k
 RTEST TEST 0 10k
