@@ -230,6 +230,11 @@ its value (frame 3 at tt: 700 nA against 230 nA). A real parasitic does not step
 The parasitics' far plates now sit at 0.8 V in the bench sensor, so the step moves almost no charge, while
 every change of a sense node's voltage moves the same charge as into a grounded capacitor. The parasitic
 bench then read +FS within 0.13% FS of its 0 pF value at tt and fast_hot, with the servo within 0.4%.
+Later, at slow_cold, where V_CM is 0.84 V, the fixed 0.8 V still moved 0.4 pC onto a floating sense node at
+each 10 pF step. In the CI run of eed7960 the first window with 0 and 10 pF apart, after the frame with 10 pF
+on both, read a servo error of 0.86% there. The far plates now hold V_CM as it stands when RSTN rises,
+sampled by an ideal switch inside the bench sensor onto 1 uF; the CI run of 4271114 read that window at
+0.30% at slow_cold, and parasitic_shift 0.16, 0.43 and 0.21% FS at tt, slow_cold and fast_hot.
 
 ## Gate-level view placed CMP edges by the step size
 Case: in the power bench at tt the gate-level view's pulse was 0.022 clocks shorter than the co-simulated
@@ -579,4 +584,17 @@ Taken: attempt 3. The CI run of eed7960 read nonlinearity 0.28, 0.01 and 0.33% F
 0.46 and 0.11% FS at tt, slow_cold and fast_hot (0.28, 0.00, 0.41 and 0.40, 0.43, 0.35 before), and the
 fast_hot convert run's servo error no longer steps after frame 1; it settles at +0.25%, where it sat near
 +0.06% before, so the -FS frame reads 0.51% FS long and function reads 0.51 there (0.35 before).
+
+## Widths move with the step control by up to 0.03 clocks
+Case: with the bench sensor's far plates at V_CM instead of 0.8 V, the convert bench at tt read its r = 0
+frame at 14.0326 clocks (zero_error 0.33% FS, CI run of 4271114) against 14.0007 before (CI run of eed7960),
+though a constant 5 pF parasitic acts the same whatever its far plate's DC level. Reference runs of the
+convert deck at tt (reltol 1e-4, charge tolerance 1e-16, trtol 1, with the refiner) read frames 1 to 6 at
+8.9998, 14.006, 19.001, 23.995, 28.500 and 4.0132 clocks with the far plates at V_CM and 9.0016, 14.003,
+19.001, 23.996, 28.500 and 4.0168 at 0.8 V: the circuit is the same, and the CI decks' settings (trtol 14,
+charge tolerance 1e-15) put the r = 0 frame 0.027 clocks off in one case and 0.002 in the other. Cause: the
+step control weighs each capacitor's error against its own charge, and a parasitic whose plates sit near
+one voltage holds almost none, so its DC level changes the time points taken. Not fixed: the CI decks keep
+their settings for their CPU time, so a width carries up to about 0.03 clocks (0.3% FS) of numerical error
+against the 0.5% FS rows (signoff/pending, margins_60pct).
 

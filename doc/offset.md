@@ -10,11 +10,11 @@ entered PW twice: 2.2% FS sigma from the comparator alone.
 ## Results
 
 All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI run of
-eed7960 (2026-12-25). The row offset is the larger end of the mean plus or minus 3 sigma.
+4271114 (2026-12-25). The row offset is the larger end of the mean plus or minus 3 sigma.
 
 | bench | what it holds | mean | sigma | 3 sigma about the mean |
 |---|---|---|---|---|
-| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | +0.11% FS | 0.65% FS | -1.85 to +2.06% FS |
+| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | +0.10% FS | 0.65% FS | -1.84 to +2.05% FS |
 | block_comparator (row comparator_offset) | the comparator alone on a triangle at the converting slope | -0.06% FS | 0.27% FS | -0.87 to +0.74% FS |
 
 The first build read 7.06% FS on the same row. With PW edges still on the step grid (next section) the CI

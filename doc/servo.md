@@ -9,23 +9,23 @@ frame at every corner and crossing.
 
 ## Results
 
-Schematic, from the clean-clone CI run of eed7960 (2026-12-25) at the corners. Servo error in % of I_S,
+Schematic, from the clean-clone CI run of 4271114 (2026-12-25) at the corners. Servo error in % of I_S,
 frame by frame.
 
 | run | corner | frame 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | convert (5 pF) | tt | -0.08 | -0.09 | 0.06 | 0.07 | 0.08 | 0.08 | 0.07 |
-| convert (5 pF) | slow_cold | 0.49 | 0.13 | 0.14 | 0.13 | 0.13 | 0.12 | 0.10 |
-| convert (5 pF) | fast_hot | -0.00 | -0.10 | 0.17 | 0.25 | 0.25 | 0.25 | 0.25 |
-| parasitic (0/0, 10/10, 0/10, 10/0 pF) | tt | -0.04 | -0.08 | 0.35 | -0.11 | | | |
-| parasitic | slow_cold | 0.47 | 0.11 | 0.86 | -0.30 | | | |
-| parasitic | fast_hot | 0.10 | -0.03 | 0.03 | 0.35 | | | |
+| convert (5 pF) | slow_cold | 0.49 | 0.12 | 0.14 | 0.13 | 0.12 | 0.12 | 0.10 |
+| convert (5 pF) | fast_hot | -0.01 | -0.10 | 0.17 | 0.25 | 0.25 | 0.25 | 0.25 |
+| parasitic (0/0, 10/10, 0/10, 10/0 pF) | tt | -0.04 | -0.08 | 0.26 | -0.05 | | | |
+| parasitic | slow_cold | 0.47 | 0.11 | 0.30 | 0.07 | | | |
+| parasitic | fast_hot | 0.10 | -0.03 | 0.41 | 0.01 | | | |
 
 Every figure is within 1%. The update gain from the ramp generator's block bench is 0.72 at tt, 0.71 at
 slow_cold and 0.70 at fast_hot in the same CI run, and at the five crossings (own run of the block bench on
-the same sources, `signoff sim signoff/crossings/ingcap.toml block_rampgen`) 0.78 at ss_0c_1v98, 0.67 at
+the sources of eed7960, whose ramp generator this commit keeps, `signoff sim signoff/crossings/ingcap.toml block_rampgen`) 0.78 at ss_0c_1v98, 0.67 at
 ff_70c_1v62, 0.65 at ss_70c_1v62, 0.73 at ss_0c_1v62_rclow and 0.70 at ff_70c_1v98_rchigh: within 0.6 to
-0.9 everywhere. The convert bench on the same sources read at most 0.85% at ss_70c_1v62 (its first
+0.9 everywhere. The convert bench on the sources of eed7960 read at most 0.85% at ss_70c_1v62 (its first
 converting frame; 0.21 to 0.31% after) and 0.19% at ss_0c_1v62_rclow (doc/crossings.md).
 
 The gate latch that joins the mirror gate vm to the hold node clears at SRV as well as at the ramps, so vm
@@ -35,6 +35,7 @@ ran with vm joined and the later windows with it floating: at fast_hot the conve
 read 0.9% below the later frames' with 10 pF (doc/design_notes.md).
 
 Before the sense crossbar's NMOS became lvt (CI run of 629e82f) the parasitic run at slow_cold read 1.53% in
-the frame with 0 and 10 pF apart, and the errors alternated in sign from frame to frame. What is left at
-slow_cold is the 0.86% of frame 3 in the parasitic run, the first window with 0 and 10 pF apart after one
-with 10 pF on both; not traced yet.
+the frame with 0 and 10 pF apart, and the errors alternated in sign from frame to frame. In the CI run of
+eed7960 the same frame read 0.86%: the bench sensor's far plates sat at 0.8 V, 40 mV below V_CM at
+slow_cold, so each 10 pF step moved 0.4 pC onto a floating sense node. They now hold V_CM sampled when RSTN
+rises, and that frame reads 0.30%.
