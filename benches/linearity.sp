@@ -25,12 +25,13 @@ VCPAR CPAR 0 10
 VRATIO RATIO 0 PWL(0 0.25 {tstep+tframe} 0.25 {tstep+tframe+10n} 0
 + {tstep+2*tframe} 0 {tstep+2*tframe+10n} -0.25)
 
-* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
-* so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 7, where XSPICE devices would lower it to 1; at 14 a width strayed up to 0.03 clocks from a
+* reference run. Take the step control down to fF nodes, so that the comparator's latch is followed
+* (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=14
+set xtrtol=7
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 tran 100n $&tstop
 wrdata linearity.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)

@@ -28,12 +28,13 @@ VCPAR1 CPAR1 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10 {tstep+2*tframe} 1
 + {tstep+3*tframe} 0 {tstep+3*tframe+10n} 10)
 VCPAR2 CPAR2 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10 {tstep+3*tframe} 10 {tstep+3*tframe+10n} 0)
 
-* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
-* so that the comparator's latch is followed (doc/design_notes.md).
+* Set trtol to 7, where XSPICE devices would lower it to 1; at 14 a width strayed up to 0.03 clocks from a
+* reference run. Take the step control down to fF nodes, so that the comparator's latch is followed
+* (doc/design_notes.md).
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=14
+set xtrtol=7
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN) v(PLATE)
 + @m.xdut.xramp.xws1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xramp.xws3.msky130_fd_pr__nfet_01v8[id]
 tran 100n $&tstop
