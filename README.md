@@ -92,25 +92,25 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of 4271114 on a clean clone,
+Figures come from the schematic (no block is drawn yet) and from the CI run of 97b5f3a on a clean clone,
 whose sources this commit keeps (2026-12-25), at the corners named. The last column is the worst figure as a
 share of its limit (of the limit's size for a two-sided row); the aim is 60%. signoff/pending lists each row
 not yet met, and the met rows still above 60%.
 
 | row | limit | tt | slow_cold | fast_hot | met | worst of limit |
 |---|---|---|---|---|---|---|
-| function_typical | at most 5% FS | 0.33 | | | yes | 7% |
-| function | at most 5% FS | 0.33 | 0.22 | 0.51 | yes | 10% |
+| function_typical | at most 5% FS | 0.16 | | | yes | 3% |
+| function | at most 5% FS | 0.16 | 0.21 | 0.32 | yes | 6% |
 | single_pulse | 0 frames | 0 | 0 | 0 | yes | |
 | overrange_clip | 0 frames | 0 | 0 | 0 | yes | |
-| zero_error | at most 0.5% FS | 0.33 | 0.06 | 0.09 | yes | 65% |
-| selftest_code0 | at most 5% FS | 0.11 | 0.08 | 0.40 | yes | 8% |
-| selftest_code1 | at most 5% FS | 0.02 | 0.11 | 0.18 | yes | 4% |
-| selftest_code2 | at most 5% FS | 0.16 | 0.26 | 0.17 | yes | 5% |
-| selftest_code3 | at most 5% FS | 0.40 | 0.25 | 0.54 | yes | 11% |
-| nonlinearity | at most 0.5% FS | 0.03 | 0.02 | 0.34 | yes | 67% |
-| parasitic_shift | at most 0.5% FS | 0.16 | 0.43 | 0.21 | yes | 85% |
-| offset | 3 sigma at most 3% FS | 2.05 (20 samples: mean 0.10, sigma 0.65, -1.84 to 2.05) | | | yes | 68% |
+| zero_error | at most 0.5% FS | 0.03 | 0.01 | 0.05 | yes | 9% |
+| selftest_code0 | at most 5% FS | 0.13 | 0.03 | 0.35 | yes | 7% |
+| selftest_code1 | at most 5% FS | 0.01 | 0.10 | 0.07 | yes | 2% |
+| selftest_code2 | at most 5% FS | 0.18 | 0.29 | 0.22 | yes | 6% |
+| selftest_code3 | at most 5% FS | 0.38 | 0.30 | 0.54 | yes | 11% |
+| nonlinearity | at most 0.5% FS | 0.05 | 0.05 | 0.11 | yes | 22% |
+| parasitic_shift | at most 0.5% FS | 0.10 | 0.38 | 0.14 | yes | 76% |
+| offset | 3 sigma at most 3% FS | 1.55 (20 samples: mean 0.04, sigma 0.50, -1.47 to 1.55) | | | yes | 52% |
 | comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes | 87% |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes | 94% |
 | stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes | 27 deg over |
@@ -130,38 +130,39 @@ failed comparator_offset in that run (signoff's faults check). doc/crossings.md 
 five crossings and the convert bench at two of them, from `make crossings`.
 
 The parasitic bench converts +FS with 0 pF on both sense nodes, 10 pF on both, then 0 and 10 pF apart both
-ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read +0.15, -0.09
-and +0.43% FS against it, at tt +0.11, -0.01 and +0.16, at fast_hot -0.15, +0.21 and +0.08. Before the sense
+ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read +0.20, -0.09
+and +0.38% FS against it, at tt +0.01, -0.01 and +0.10, at fast_hot +0.01, +0.14 and -0.03. Before the sense
 crossbar's NMOS devices became lvt, the sense nodes settled through about 1.6 us at slow_cold and the same
 row read 3.49% FS there (doc/design_notes.md). The bench sensor's parasitics hold their far plates at V_CM,
 sampled when RSTN rises, so that a parasitic step moves no charge onto a floating sense node.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
 benches for each frame, measured in the frame's window before its update; doc/servo.md gives every frame.
-From the first converting frame it stays within 0.09% at tt, 0.49% at slow_cold and 0.25% at fast_hot in
-the convert run, and within 0.26, 0.47 and 0.41% in the parasitic run. The update gain on the ramp
+From the first converting frame it stays within 0.09% at tt, 0.50% at slow_cold and 0.22% at fast_hot in
+the convert run, and within 0.28, 0.46 and 0.37% in the parasitic run. The update gain on the ramp
 generator's block bench is 0.72, 0.71 and 0.70 at the corners and 0.65 to 0.78 at the five crossings. The
 mirror gate floats in every servo window, calibration windows included, since the gate latch clears at SRV;
 before, the first converting window ran with it joined, its update moved I_S by about -0.5% at fast_hot, and
-nonlinearity read 0.41% FS there.
+nonlinearity read 0.41% FS there (0.33 with the change at trtol 14, 0.11 at trtol 7).
 
-The whole-circuit benches take time steps of up to 100 ns. ngspice lowers its truncation tolerance trtol
-from 7 to 1 whenever a circuit holds an XSPICE device; the decks set it to 14 (`set xtrtol=14`) and take a
-charge tolerance of 1e-15. CMP falls within one accepted step, and the co-simulated sequencer takes its edge
-at the step's end, so every width used to sit on the step grid, up to 0.064 clocks (0.64% FS) off. The six
-benches that judge a width now post a breakpoint every 10 ns while the comparator's output stage turns over
-(benches/include/refine.spice, which reads node voltages and loads nothing): the convert deck at tt then gave
-the same widths within 0.011 clocks with the refiner at 5 or 10 ns and a step cap of 25 or 100 ns (own runs,
-doc/design_notes.md). The power bench, whose figure is no width, runs without it. What is left is the
-integration itself: a reference run of the convert deck at tt (reltol 1e-4, charge tolerance 1e-16, trtol 1)
-reads its r = 0 frame at 14.006 clocks where the CI deck reads 14.033, so a width carries up to about 0.03
-clocks (0.3% FS) of numerical error, and zero_error at tt stands at 0.33% FS for that reason.
+The whole-circuit benches take time steps of up to 100 ns. ngspice lowers its truncation tolerance trtol from
+7 to 1 whenever a circuit holds an XSPICE device; the six decks that judge a width set it back to 7
+(`set xtrtol=7`), the power deck to 14, and all take a charge tolerance of 1e-15. CMP falls within one accepted
+step, and the co-simulated sequencer takes its edge at the step's end, so every width used to sit on the step
+grid, up to 0.064 clocks (0.64% FS) off. The six benches that judge a width now post a breakpoint every 10 ns
+while the comparator's output stage turns over (benches/include/refine.spice, which reads node voltages and
+loads nothing): the convert deck at tt then gave the same widths within 0.011 clocks with the refiner at 5 or
+10 ns and a step cap of 25 or 100 ns (own runs, doc/design_notes.md). The power bench, whose figure is no
+width, runs without it. Against a reference run of the convert deck at tt (reltol 1e-4, charge tolerance
+1e-16, trtol 1: 8.9998, 14.006, 19.001, 23.995, 28.500 and 4.0132 clocks) the CI deck at trtol 7 reads every
+frame within 0.009 clocks (0.09% FS); at trtol 14 a frame strayed by up to 0.027 clocks.
 
-That run (`.ci/run`, empty HOME) took 860 s of wall time on 8 cores and 5830 CPU-s (97 minutes) of user
-time, nearly all of it ngspice, within the budget of 150 CPU minutes; the run of 629e82f took 122. By run
-folder, in wall seconds of its single-threaded runs: offset 1671 (20 samples), logic deck of the power bench
-808 CPU-s, startup 607, convert 560, selftest 524, parasitic 503, linearity 426, block_comparator 219, noise
-174, block_rampgen 120, power deck 79 CPU-s, stability 18. Other runs shared the machine for part of it.
+That run (`.ci/run`, empty HOME) took 999 s of wall time on 8 cores and 6950 CPU-s (116 minutes) of user
+time, nearly all of it ngspice, within the budget of 150 CPU minutes; trtol 7 in the six decks costs about a
+quarter more on them than trtol 14 (the run of 4271114 took 97 minutes). By run folder, in wall seconds of its
+single-threaded runs: offset 1987 (20 samples), logic deck of the power bench 822 CPU-s, convert 819,
+startup 805, selftest 750, parasitic 591, linearity 482, block_comparator 216, block_rampgen 128, noise 127,
+power deck 68 CPU-s, stability 21.
 
 ## Set-up
 
@@ -184,7 +185,7 @@ of four, so that it latches with hysteresis; it must fail comparator_offset.
 ![integrator output and PW](doc/conversion.png)
 
 The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on the
-sources of this commit), PW 14.009 clocks; the run stops after the PW fall.
+sources of this commit), PW 14.001 clocks; the run stops after the PW fall.
 
 ## Layout of the repository
 

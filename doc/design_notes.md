@@ -460,6 +460,7 @@ Further attempts, own runs:
 9. `set xtrtol=3` in the logic bench: 859 CPU-s against about 1140, view_edges 4.54 ns and view_pw 2.01 ns
    (were 2.90 and 1.10).
 Taken: attempt 7 in every whole-circuit deck but the startup bench, attempt 8 in all of them, and attempt 9.
+(Later the decks that judge a width went back to trtol 7 for accuracy; see the last note.)
 With these and the 50 ns step cap of the next note, the clean-clone CI run of d1aeec6 took 7847 CPU-s (131
 minutes) and 1108 s of wall time on 8 cores.
 
@@ -594,7 +595,12 @@ convert deck at tt (reltol 1e-4, charge tolerance 1e-16, trtol 1, with the refin
 19.001, 23.996, 28.500 and 4.0168 at 0.8 V: the circuit is the same, and the CI decks' settings (trtol 14,
 charge tolerance 1e-15) put the r = 0 frame 0.027 clocks off in one case and 0.002 in the other. Cause: the
 step control weighs each capacitor's error against its own charge, and a parasitic whose plates sit near
-one voltage holds almost none, so its DC level changes the time points taken. Not fixed: the CI decks keep
-their settings for their CPU time, so a width carries up to about 0.03 clocks (0.3% FS) of numerical error
-against the 0.5% FS rows (signoff/pending, margins_60pct).
+one voltage holds almost none, so its DC level changes the time points taken. Tried on the convert deck at
+tt, runs side by side: a charge tolerance of 1e-16 at trtol 14 read 8.9995, 14.021, 18.995, 23.989, 28.500
+and 4.0195 clocks (within 0.015 of the reference) in 425 s of wall time; trtol 7 at 1e-15 read 9.0008,
+13.997, 18.996, 23.989, 28.500 and 4.0161 (within 0.009) in 455 s; the deck as it was took 364 s. Fix: the six
+decks that judge a width run at trtol 7, as before attempt 8 of the CPU note above; the power deck keeps 14.
+The CI run of 97b5f3a then read zero_error 0.03, 0.01 and 0.05% FS, nonlinearity 0.05, 0.05 and 0.11% FS
+at tt, slow_cold and fast_hot, and offset 1.55% FS (sigma 0.50 against 0.65 at trtol 14), in 116 CPU minutes
+against 97.
 

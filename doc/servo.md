@@ -9,24 +9,25 @@ frame at every corner and crossing.
 
 ## Results
 
-Schematic, from the clean-clone CI run of 4271114 (2026-12-25) at the corners. Servo error in % of I_S,
+Schematic, from the clean-clone CI run of 97b5f3a (2026-12-25) at the corners. Servo error in % of I_S,
 frame by frame.
 
 | run | corner | frame 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| convert (5 pF) | tt | -0.08 | -0.09 | 0.06 | 0.07 | 0.08 | 0.08 | 0.07 |
-| convert (5 pF) | slow_cold | 0.49 | 0.12 | 0.14 | 0.13 | 0.12 | 0.12 | 0.10 |
-| convert (5 pF) | fast_hot | -0.01 | -0.10 | 0.17 | 0.25 | 0.25 | 0.25 | 0.25 |
-| parasitic (0/0, 10/10, 0/10, 10/0 pF) | tt | -0.04 | -0.08 | 0.26 | -0.05 | | | |
-| parasitic | slow_cold | 0.47 | 0.11 | 0.30 | 0.07 | | | |
-| parasitic | fast_hot | 0.10 | -0.03 | 0.41 | 0.01 | | | |
+| convert (5 pF) | tt | -0.09 | -0.09 | 0.07 | 0.07 | 0.07 | 0.07 | 0.07 |
+| convert (5 pF) | slow_cold | 0.50 | 0.13 | 0.14 | 0.14 | 0.14 | 0.14 | 0.11 |
+| convert (5 pF) | fast_hot | -0.05 | -0.12 | 0.13 | 0.21 | 0.22 | 0.22 | 0.21 |
+| parasitic (0/0, 10/10, 0/10, 10/0 pF) | tt | -0.07 | -0.06 | 0.28 | -0.04 | | | |
+| parasitic | slow_cold | 0.46 | 0.13 | 0.30 | 0.08 | | | |
+| parasitic | fast_hot | 0.05 | -0.05 | 0.37 | -0.04 | | | |
 
 Every figure is within 1%. The update gain from the ramp generator's block bench is 0.72 at tt, 0.71 at
 slow_cold and 0.70 at fast_hot in the same CI run, and at the five crossings (own run of the block bench on
-the sources of eed7960, whose ramp generator this commit keeps, `signoff sim signoff/crossings/ingcap.toml block_rampgen`) 0.78 at ss_0c_1v98, 0.67 at
-ff_70c_1v62, 0.65 at ss_70c_1v62, 0.73 at ss_0c_1v62_rclow and 0.70 at ff_70c_1v98_rchigh: within 0.6 to
-0.9 everywhere. The convert bench on the sources of eed7960 read at most 0.85% at ss_70c_1v62 (its first
-converting frame; 0.21 to 0.31% after) and 0.19% at ss_0c_1v62_rclow (doc/crossings.md).
+the sources of eed7960, whose ramp generator this commit keeps, `signoff sim signoff/crossings/ingcap.toml
+block_rampgen`) 0.78 at ss_0c_1v98, 0.67 at ff_70c_1v62, 0.65 at ss_70c_1v62, 0.73 at ss_0c_1v62_rclow and
+0.70 at ff_70c_1v98_rchigh: within 0.6 to 0.9 everywhere. The convert bench on the sources of eed7960 read at
+most 0.85% at ss_70c_1v62 (its first converting frame; 0.21 to 0.31% after) and 0.19% at ss_0c_1v62_rclow
+(doc/crossings.md).
 
 The gate latch that joins the mirror gate vm to the hold node clears at SRV as well as at the ramps, so vm
 floats in every window. Before (CI run of 2c5739f) the calibration windows and the first converting window
@@ -38,4 +39,4 @@ Before the sense crossbar's NMOS became lvt (CI run of 629e82f) the parasitic ru
 the frame with 0 and 10 pF apart, and the errors alternated in sign from frame to frame. In the CI run of
 eed7960 the same frame read 0.86%: the bench sensor's far plates sat at 0.8 V, 40 mV below V_CM at
 slow_cold, so each 10 pF step moved 0.4 pC onto a floating sense node. They now hold V_CM sampled when RSTN
-rises, and that frame reads 0.30%.
+rises, and that frame reads 0.30% (CI runs of 4271114 and 97b5f3a).
