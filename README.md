@@ -158,8 +158,10 @@ width, runs without it. Against a reference run of the convert deck at tt (relto
 frame within 0.009 clocks (0.09% FS); at trtol 14 a frame strayed by up to 0.027 clocks.
 
 That run (`.ci/run`, empty HOME) took 999 s of wall time on 8 cores and 6950 CPU-s (116 minutes) of user
-time, nearly all of it ngspice, within the budget of 150 CPU minutes; trtol 7 in the six decks costs about a
-quarter more on them than trtol 14 (the run of 4271114 took 97 minutes). By run folder, in wall seconds of its
+time, nearly all of it ngspice, within the budget of 150 CPU minutes; a second clean-clone run of the same
+sources (commit 99746f3, documents only since) gave the same figures in 7602 CPU-s (127 minutes), the spread
+of the host's load. trtol 7 in the six decks costs about a quarter more on them than trtol 14 (the run of
+4271114 took 97 minutes). By run folder, in wall seconds of its
 single-threaded runs: offset 1987 (20 samples), logic deck of the power bench 822 CPU-s, convert 819,
 startup 805, selftest 750, parasitic 591, linearity 482, block_comparator 216, block_rampgen 128, noise 127,
 power deck 68 CPU-s, stability 21.
