@@ -26,13 +26,13 @@ RCODE0 CODE0 0 10k
 VRATIO RATIO 0 0.25
 VCPAR CPAR 0 5
 
-* Set trtol to 7, where XSPICE devices would lower it to 1; at 14 a width strayed up to 0.03 clocks from a
-* reference run. Take the step control down to fF nodes, so that the comparator's latch is followed
-* (doc/design_notes.md).
+* Set trtol to 14, where XSPICE devices would lower it to 1, and take the step control down to fF nodes,
+* so that the comparator's latch is followed (doc/design_notes.md). A width strays up to 0.03 clocks from a
+* reference run at 14 and 0.01 at 7, which costs a quarter more CPU; this row's limit leaves room for 14.
 .options chgtol=1e-15
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=14
 save v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
 tran 100n $&tstop
 wrdata startup.txt v(PW) v(SYNC) v(VDD) v(xdut.xseq.UNKNOWN)
