@@ -43,7 +43,7 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - 5.5 T (8 time constants), with its own budget line. The sense crossbar's settling was the longer
        time constant: its standard-Vt NMOS left 126 kohm at slow_cold and 3.49% FS of shift, so those
        devices are lvt (doc/design_notes.md).
-     - parasitic bench at every corner (0.10, 0.38 and 0.14% FS in the CI run of 97b5f3a); stability
+     - parasitic bench at every corner (0.10, 0.38 and 0.14% FS in the CI run of 2835bab); stability
        bench (loop bandwidth per configuration)
    * - 4
      - A TEST edge changes the capacitance the servo is matched to, and with TEST low and no sensor the servo
@@ -173,7 +173,7 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - g between 0.6 and 0.9 at every corner; the held gate is preset at every TEST edge as at RSTN, from
        the start of the settling frame to clock 30. With it code 11 read 0.01% FS at tt and slow_cold
        against 1.29 and 2.22 before (own selftest runs); fast_hot stayed at 1.29, two steps of the old
-       time grid, and read 0.54 once the benches refined their steps (CI run of 97b5f3a).
+       time grid, and read 0.54 once the benches refined their steps (CI run of 2835bab).
      - block_rampgen bench (update gain 0.72, 0.71 and 0.70 at the corners in the CI run of eed7960, 0.65
        to 0.78 at the five crossings); selftest and startup benches
    * - 18

@@ -92,7 +92,7 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of 97b5f3a on a clean clone,
+Figures come from the schematic (no block is drawn yet) and from the CI run of 2835bab on a clean clone,
 whose sources this commit keeps (2026-12-25), at the corners named. The last column is the worst figure as a
 share of its limit (of the limit's size for a two-sided row); the aim is 60%. signoff/pending lists each row
 not yet met, and the met rows still above 60%.
@@ -104,13 +104,13 @@ not yet met, and the met rows still above 60%.
 | single_pulse | 0 frames | 0 | 0 | 0 | yes | |
 | overrange_clip | 0 frames | 0 | 0 | 0 | yes | |
 | zero_error | at most 0.5% FS | 0.03 | 0.01 | 0.05 | yes | 9% |
-| selftest_code0 | at most 5% FS | 0.13 | 0.03 | 0.35 | yes | 7% |
-| selftest_code1 | at most 5% FS | 0.01 | 0.10 | 0.07 | yes | 2% |
-| selftest_code2 | at most 5% FS | 0.18 | 0.29 | 0.22 | yes | 6% |
-| selftest_code3 | at most 5% FS | 0.38 | 0.30 | 0.54 | yes | 11% |
+| selftest_code0 | at most 5% FS | 0.11 | 0.08 | 0.40 | yes | 8% |
+| selftest_code1 | at most 5% FS | 0.02 | 0.11 | 0.18 | yes | 4% |
+| selftest_code2 | at most 5% FS | 0.16 | 0.26 | 0.17 | yes | 5% |
+| selftest_code3 | at most 5% FS | 0.40 | 0.25 | 0.54 | yes | 11% |
 | nonlinearity | at most 0.5% FS | 0.05 | 0.05 | 0.11 | yes | 22% |
 | parasitic_shift | at most 0.5% FS | 0.10 | 0.38 | 0.14 | yes | 76% |
-| offset | 3 sigma at most 3% FS | 1.55 (20 samples: mean 0.04, sigma 0.50, -1.47 to 1.55) | | | yes | 52% |
+| offset | 3 sigma at most 3% FS | 2.05 (20 samples: mean 0.10, sigma 0.65, -1.84 to 2.05) | | | yes | 68% |
 | comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes | 87% |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes | 94% |
 | stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes | 27 deg over |
@@ -146,8 +146,9 @@ before, the first converting window ran with it joined, its update moved I_S by 
 nonlinearity read 0.41% FS there (0.33 with the change at trtol 14, 0.11 at trtol 7).
 
 The whole-circuit benches take time steps of up to 100 ns. ngspice lowers its truncation tolerance trtol from
-7 to 1 whenever a circuit holds an XSPICE device; the six decks that judge a width set it back to 7
-(`set xtrtol=7`), the power deck to 14, and all take a charge tolerance of 1e-15. CMP falls within one accepted
+7 to 1 whenever a circuit holds an XSPICE device; the convert, linearity and parasitic decks set it back to 7
+(`set xtrtol=7`), the offset, self-test, startup and power decks to 14, and all take a charge tolerance of
+1e-15. CMP falls within one accepted
 step, and the co-simulated sequencer takes its edge at the step's end, so every width used to sit on the step
 grid, up to 0.064 clocks (0.64% FS) off. The six benches that judge a width now post a breakpoint every 10 ns
 while the comparator's output stage turns over (benches/include/refine.spice, which reads node voltages and
@@ -155,16 +156,17 @@ loads nothing): the convert deck at tt then gave the same widths within 0.011 cl
 10 ns and a step cap of 25 or 100 ns (own runs, doc/design_notes.md). The power bench, whose figure is no
 width, runs without it. Against a reference run of the convert deck at tt (reltol 1e-4, charge tolerance
 1e-16, trtol 1: 8.9998, 14.006, 19.001, 23.995, 28.500 and 4.0132 clocks) the CI deck at trtol 7 reads every
-frame within 0.009 clocks (0.09% FS); at trtol 14 a frame strayed by up to 0.027 clocks.
+frame within 0.009 clocks (0.09% FS); at trtol 14 a frame strayed by up to 0.027 clocks, which the offset,
+self-test and startup rows have room for. With all six at trtol 7 (CI run of 97b5f3a) offset read 1.55% FS
+(sigma 0.50 against 0.65), but clean-clone runs of those sources took 6950, 7602 and 8582 CPU-s as the
+host's load varied, too near the budget.
 
-That run (`.ci/run`, empty HOME) took 999 s of wall time on 8 cores and 6950 CPU-s (116 minutes) of user
-time, nearly all of it ngspice, within the budget of 150 CPU minutes; a second clean-clone run of the same
-sources (commit 99746f3, documents only since) gave the same figures in 7602 CPU-s (127 minutes), the spread
-of the host's load. trtol 7 in the six decks costs about a quarter more on them than trtol 14 (the run of
-4271114 took 97 minutes). By run folder, in wall seconds of its
-single-threaded runs: offset 1987 (20 samples), logic deck of the power bench 822 CPU-s, convert 819,
-startup 805, selftest 750, parasitic 591, linearity 482, block_comparator 216, block_rampgen 128, noise 127,
-power deck 68 CPU-s, stability 21.
+That run (`.ci/run`, empty HOME) took 876 s of wall time on 8 cores and 6477 CPU-s (108 minutes) of user
+time, nearly all of it ngspice, within the budget of 150 CPU minutes. By run folder, in wall seconds of its
+single-threaded runs: offset 1685 (20 samples), logic deck of the power bench 825 CPU-s, convert 800,
+parasitic 723, startup 631, linearity 584, selftest 551, block_comparator 213, block_rampgen 131, noise 124,
+power deck 87 CPU-s, stability 19. The same host gave one set of sources 6950 to 8582 CPU-s over three runs,
+so the figure moves by about a fifth with its load.
 
 ## Set-up
 
@@ -187,7 +189,7 @@ of four, so that it latches with hysteresis; it must fail comparator_offset.
 ![integrator output and PW](doc/conversion.png)
 
 The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on the
-sources of this commit), PW 14.001 clocks; the run stops after the PW fall.
+sources of this commit), PW 14.009 clocks; the run stops after the PW fall.
 
 ## Layout of the repository
 

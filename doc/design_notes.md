@@ -602,5 +602,7 @@ and 4.0195 clocks (within 0.015 of the reference) in 425 s of wall time; trtol 7
 decks that judge a width run at trtol 7, as before attempt 8 of the CPU note above; the power deck keeps 14.
 The CI run of 97b5f3a then read zero_error 0.03, 0.01 and 0.05% FS, nonlinearity 0.05, 0.05 and 0.11% FS
 at tt, slow_cold and fast_hot, and offset 1.55% FS (sigma 0.50 against 0.65 at trtol 14), in 116 CPU minutes
-against 97.
+against 97. Two more clean-clone runs of the same sources took 7602 and 8582 CPU-s as the host's load varied,
+too near the 9000 s budget, so the offset, self-test and startup decks went back to trtol 14: their rows
+have room for the 0.03 clocks (offset 2.05% FS against 3, self-test at most 0.54 against 5).
 

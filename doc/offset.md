@@ -10,25 +10,26 @@ entered PW twice: 2.2% FS sigma from the comparator alone.
 ## Results
 
 All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI run of
-97b5f3a (2026-12-25), whose six width-judging decks run at trtol 7. The row offset is the larger end of
-the mean plus or minus 3 sigma.
+2835bab (2026-12-25), whose offset deck runs at trtol 14. The row offset is the larger end of the mean plus
+or minus 3 sigma.
 
 | bench | what it holds | mean | sigma | 3 sigma about the mean |
 |---|---|---|---|---|
-| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | +0.04% FS | 0.50% FS | -1.47 to +1.55% FS |
+| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | +0.10% FS | 0.65% FS | -1.84 to +2.05% FS |
 | block_comparator (row comparator_offset) | the comparator alone on a triangle at the converting slope | -0.06% FS | 0.27% FS | -0.87 to +0.74% FS |
 
 The first build read 7.06% FS on the same row. With PW edges still on the step grid (next section) the CI
 runs of d1aeec6 and 629e82f read 1.51% FS with a sigma of 0.42, and the decks' older step settings 1.98% FS
 with a sigma of 0.62: the grid hid part of the spread, which the refined edges now show. The CI run of
 2c5739f, with the refined edges and the gate latch of before (doc/servo.md), read a mean of -0.08% FS and a
-sigma of 0.64, and that of 4271114, at trtol 14, +0.10 and 0.65: the looser step control added spread.
+sigma of 0.64, and that of 97b5f3a, with the offset deck at trtol 7, +0.04 and 0.50: the looser step
+control adds spread, and trtol 7 was given up for the CPU time (doc/design_notes.md).
 
 ## Where it comes from
 
 The comparator's share by the budget is 1.0% FS of 3 sigma, and it takes 0.80 (0.27 sigma). Taking the two
-benches' draws as independent, the rest of the circuit gives sqrt(0.50^2 - 0.27^2) = 0.42% FS sigma, about
-1.3% FS of 3 sigma against its share of 1.0, so the rest of the circuit, not the comparator, holds the
+benches' draws as independent, the rest of the circuit gives sqrt(0.65^2 - 0.27^2) = 0.59% FS sigma, about
+1.8% FS of 3 sigma against its share of 1.0, so the rest of the circuit, not the comparator, holds the
 larger part. One sample was traced (sample 1, 0.52% FS, own runs of its
 deck with the comparator's nodes probed): the integrator's zero-crossing interval, taken from OUTP - OUTN
 against its level at the end of AZ, reads +0.46% FS of it, and the comparator adds +0.05%. After the reset
