@@ -4,7 +4,7 @@
 * Charge-form capacitors, so a step of r moves charge the way a real element does.
 * The parasitics' far plates hold VREF as it stands when RSTN rises, the sense nodes' level V_CM at this
 * corner, so a parasitic step made while a sense node floats moves almost no charge; to every change of
-* a sense node's voltage they are the same as grounded capacitors. A fixed 0.8 V moved 0.4 pC onto a
+* a sense node's voltage they are the same as grounded capacitors. A fixed 0.8 V moved about 0.4 pC (estimated) onto a
 * floating sense node at each 10 pF step at slow_cold, where V_CM is 0.84 V.
 .subckt sensor PLATE SNS1 SNS2 RATIO CPAR1 CPAR2 VREF
 C1 PLATE SNS1 Q='2e-12*(1+V(RATIO))*V(PLATE,SNS1)'

@@ -230,7 +230,7 @@ its value (frame 3 at tt: 700 nA against 230 nA). A real parasitic does not step
 The parasitics' far plates now sit at 0.8 V in the bench sensor, so the step moves almost no charge, while
 every change of a sense node's voltage moves the same charge as into a grounded capacitor. The parasitic
 bench then read +FS within 0.13% FS of its 0 pF value at tt and fast_hot, with the servo within 0.4%.
-Later, at slow_cold, where V_CM is 0.84 V, the fixed 0.8 V still moved 0.4 pC onto a floating sense node at
+Later, at slow_cold, where V_CM is 0.84 V, the fixed 0.8 V still moved about 0.4 pC (10 pF times 40 mV, estimated) onto a floating sense node at
 each 10 pF step. In the CI run of eed7960 the first window with 0 and 10 pF apart, after the frame with 10 pF
 on both, read a servo error of 0.86% there. The far plates now hold V_CM as it stands when RSTN rises,
 sampled by an ideal switch inside the bench sensor onto 1 uF; the CI run of 4271114 read that window at

@@ -38,5 +38,5 @@ read 0.9% below the later frames' with 10 pF (doc/design_notes.md).
 Before the sense crossbar's NMOS became lvt (CI run of 629e82f) the parasitic run at slow_cold read 1.53% in
 the frame with 0 and 10 pF apart, and the errors alternated in sign from frame to frame. In the CI run of
 eed7960 the same frame read 0.86%: the bench sensor's far plates sat at 0.8 V, 40 mV below V_CM at
-slow_cold, so each 10 pF step moved 0.4 pC onto a floating sense node. They now hold V_CM sampled when RSTN
+slow_cold, so each 10 pF step moved about 0.4 pC (estimated) onto a floating sense node. They now hold V_CM sampled when RSTN
 rises, and that frame reads 0.30% (CI runs of 4271114 and 97b5f3a).
