@@ -71,11 +71,14 @@ views-step: seq
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at five process, supply and temperature crossings, nominal devices, then
-# the convert bench at the two that came out worst; doc/crossings.md records the results.
+# the convert bench at the two that came out worst and the parasitic bench at the hot low-supply
+# crossings; doc/crossings.md records the results.
 CROSSINGS = ss_0c_1v98,ff_70c_1v62,ss_70c_1v62,ss_0c_1v62_rclow,ff_70c_1v98_rchigh
 CROSSINGS_CONVERT ?= ss_70c_1v62,ss_0c_1v62_rclow
+CROSSINGS_PARASITIC ?= ff_70c_1v62,ff_70c_1v62_rclow,ss_70c_1v62
 
 crossings: seq
 	signoff sim signoff/crossings/ingcap.toml stability noise block_rampgen block_comparator \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
 	signoff sim signoff/crossings/ingcap.toml convert --corner $(CROSSINGS_CONVERT) --out build/crossings/convert
+	signoff sim signoff/crossings/ingcap.toml parasitic --corner $(CROSSINGS_PARASITIC) --out build/crossings/parasitic

@@ -1,16 +1,17 @@
-* ingcap +FS reading as the parasitics step from 0 to 10 pF, alike and apart
+* ingcap +FS reading settled at 0 pF and at 10 pF of parasitic on both sense nodes
 .include top/ingcap.spice
 .include benches/include/sequencer_cosim.spice
 .include benches/include/harness.spice
 .include benches/include/refine.spice
 .include benches/include/sensor.spice
 
-* Parasitics of SNS1 and SNS2 in pF: 0 and 0 in frame 1, 10 and 10 in frame 2, 0 and 10 in frame 3,
-* 10 and 0 in frame 4. Each step falls at clock 62 of the frame before, while the sense nodes float. The
-* run ends at clock 60.5 of frame 4, after its PW fall (clock 57 at +FS, and 60 at the latest, where PW is
-* clipped).
-.param tstep={tf0+62*tclk}
-.csparam tstop={tf0+4*tframe+60.5*tclk}
+* Frames 1 to 4 convert with 0 pF on SNS1 and SNS2, frames 5 to 8 with cpar1 and cpar2 pF. The step falls
+* at clock 62 of frame 4, while the sense nodes float. The servo carries its part of a shift only over the
+* frames after a step, so the fourth frame at each setting (4 and 8) is the reading. The run ends at clock
+* 60.5 of frame 8, after its PW fall (clock 57 at +FS, and 60 at the latest, where PW is clipped).
+.param cpar1=10 cpar2=10
+.param tstep={tf0+4*tframe+62*tclk}
+.csparam tstop={tf0+8*tframe+60.5*tclk}
 
 XH VDD IBIAS supply
 XC VDD CLK clock_late
@@ -24,9 +25,8 @@ RTEST TEST 0 10k
 RCODE1 CODE1 0 10k
 RCODE0 CODE0 0 10k
 VRATIO RATIO 0 0.25
-VCPAR1 CPAR1 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10 {tstep+2*tframe} 10 {tstep+2*tframe+10n} 0
-+ {tstep+3*tframe} 0 {tstep+3*tframe+10n} 10)
-VCPAR2 CPAR2 0 PWL(0 0 {tstep+tframe} 0 {tstep+tframe+10n} 10 {tstep+3*tframe} 10 {tstep+3*tframe+10n} 0)
+VCPAR1 CPAR1 0 PWL(0 0 {tstep} 0 {tstep+10n} {cpar1})
+VCPAR2 CPAR2 0 PWL(0 0 {tstep} 0 {tstep+10n} {cpar2})
 
 * Set trtol to 7, where XSPICE devices would lower it to 1; at 14 a width strayed up to 0.03 clocks from a
 * reference run. Take the step control down to fF nodes, so that the comparator's latch is followed

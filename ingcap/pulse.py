@@ -245,10 +245,12 @@ def figures(kind, records, expect):
             error = error_pct_fs(need_width(records, key), expect[key])
             lines.append(f"code{code}_error_pct_fs = {abs(error):.4f}")
     elif kind == "parasitic":
-        # The first frame has no parasitic; every later one is judged against it.
-        if len(expect) < 2:
+        # The first frame with a ratio has no parasitic; every later one is judged against it. Frames
+        # without a ratio are only measured.
+        judged = sorted(key for key, ratio in expect.items() if np.isfinite(ratio))
+        if len(judged) < 2:
             raise MeasureError("parasitic needs a frame at 0 pF and at least one with parasitics")
-        base, *others = sorted(expect)
+        base, *others = judged
         reference = error_pct_fs(need_width(records, base), expect[base])
         shifts = [error_pct_fs(need_width(records, key), expect[key]) - reference for key in others]
         for key, shift in zip(others, shifts):

@@ -199,6 +199,15 @@ def test_parasitic_shift_takes_the_worst_frame():
     assert figure(lines, "shift_pct_fs_frame3") == pytest.approx(-0.7, abs=1e-6)
 
 
+def test_parasitic_shift_skips_frames_without_a_ratio():
+    widths = {(0, 1): 23.5, (0, 2): 24.0, (0, 3): 24.6, (0, 4): 24.03}
+    records = {key: {"count": 1, "width": width} for key, width in widths.items()}
+    expect = {(0, 1): np.nan, (0, 2): 0.25, (0, 3): np.nan, (0, 4): 0.25}
+    lines = pulse.figures("parasitic", records, expect)
+    assert figure(lines, "shift_pct_fs") == pytest.approx(0.3, abs=1e-6)
+    assert not any(line.startswith(("shift_pct_fs_frame1 ", "shift_pct_fs_frame3 ")) for line in lines)
+
+
 @pytest.mark.parametrize("codes", [(4.1, 10.6667, 17.3333, 24.0), (4.0, 10.6667, 17.3333, 23.9)])
 def test_selftest_codes_in_order(codes):
     expect = {(0, 3): -0.25, (0, 4): -1 / 12, (0, 5): 1 / 12, (0, 6): 0.25}

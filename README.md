@@ -109,7 +109,7 @@ not yet met, and the met rows still above 60%.
 | selftest_code2 | at most 5% FS | 0.16 | 0.26 | 0.17 | yes | 5% |
 | selftest_code3 | at most 5% FS | 0.40 | 0.25 | 0.54 | yes | 11% |
 | nonlinearity | at most 0.5% FS | 0.05 | 0.05 | 0.11 | yes | 22% |
-| parasitic_shift | at most 0.5% FS | 0.10 | 0.38 | 0.14 | yes | 76% |
+| parasitic_shift | at most 0.5% FS | | | 0.55 (own run, settled bench) | no | 111% |
 | offset | 3 sigma at most 3% FS | 2.05 (20 samples: mean 0.10, sigma 0.65, -1.84 to 2.05) | | | yes | 68% |
 | comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes | 87% |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes | 94% |
@@ -129,12 +129,15 @@ every corner with its contributors. doc/offset.md breaks the offset down. The pl
 failed comparator_offset in that run (signoff's faults check). doc/crossings.md gives the block benches at
 five crossings and the convert bench at two of them, from `make crossings`.
 
-The parasitic bench converts +FS with 0 pF on both sense nodes, 10 pF on both, then 0 and 10 pF apart both
-ways round; parasitic_shift is the worst frame against the first. At slow_cold the frames read +0.20, -0.09
-and +0.38% FS against it, at tt +0.01, -0.01 and +0.10, at fast_hot +0.01, +0.14 and -0.03. Before the sense
-crossbar's NMOS devices became lvt, the sense nodes settled through about 1.6 us at slow_cold and the same
-row read 3.49% FS there (doc/design_notes.md). The bench sensor's parasitics hold their far plates at V_CM,
-sampled when RSTN rises, so that a parasitic step moves no charge onto a floating sense node.
+The parasitic bench converts +FS in eight frames, the first four with 0 pF on both sense nodes and the last
+four with 10 pF on both. The step falls at clock 62 of frame 4, while the sense nodes float, and the servo
+carries its part of a shift only over the frames after it, so parasitic_shift reads frame 8 against frame 4,
+the fourth frame at each setting. The deck's parameters cpar1 and cpar2 set the second setting of each sense
+node (`--at cpar1=0` puts the parasitic on SNS2 alone). The bench sensor's parasitics hold their far plates at
+V_CM, sampled when RSTN rises, so that a parasitic step moves no charge onto a floating sense node. In an own
+run at fast_hot (`signoff sim signoff/ingcap.toml parasitic --corner fast_hot`) the row reads 0.55% FS, over
+its limit, and it stands in signoff/pending; the figures of the table came from the earlier bench, which read
+each setting in the single frame after its step.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
 benches for each frame, measured in the frame's window before its update; doc/servo.md gives every frame.
