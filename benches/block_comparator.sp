@@ -1,7 +1,7 @@
 * comparator block bench: pulse-width error of a converting triangle, crossing delays, held drift, supply
 * OUTP and OUTN follow the charge amplifier of a converting frame: reset level (0.8 V) at clock 0, a
 * calibration excursion from 5.5 that latches the comparator high, reset level through the
-* auto-zero at clocks 16-18, the plate step at 18.5 with a common-mode residue of cmx, pedestal A, ramp up
+* auto-zero at clocks 16-19, the plate step at 19.5 with a common-mode residue of cmx, pedestal A, ramp up
 * B and ramp down C at u per clock (19 mV/us at 1.8 V, scaled with vdd), held in the idle, back to the
 * reset level at the next frame start. Each side leaves its ideal source through the amplifier's
 * closed-loop output resistance and output load. Frames: 0 r = 0 from the operating point, after an
@@ -19,21 +19,21 @@ XC VDDC 0 OUTP OUTN AZ CMP VCM VBN VBP comparator
 * CHARGE AMPLIFIER OUTPUTS
 * 50 kohm is 1/(beta gm) of the amplifier in B; 2 pF stands for C_F and the rampgen sample load.
 VOD vod 0 PWL(
-+ 0u 0 8.59375u 0 8.75u {0.2*vdd/1.8} 24.84375u {0.25*vdd/1.8} 25u 0 28.90625u 0
-+ 29.21875u 0 37.5u 0 48.4375u {-7*u} 70.3125u {7*u} 92.1875u {-7*u} 100u {-7*u}
-+ 100.0781u 0 108.5938u 0 108.75u {0.2*vdd/1.8} 124.8438u {0.25*vdd/1.8} 125u 0 128.9062u 0
-+ 129.2188u 0 137.5u 0 148.4375u {-7*u} 170.3125u {7*u} 192.1875u {-7*u} 200u {-7*u}
-+ 200.0781u 0 208.5938u 0 208.75u {0.2*vdd/1.8} 224.8438u {0.25*vdd/1.8} 225u 0 228.9062u 0
-+ 229.2187u {5*u} 237.5u {5*u} 248.4375u {5*u-7*u} 270.3125u {5*u+7*u} 292.1875u {5*u-7*u} 300u {5*u-7*u}
-+ 300.0781u 0 308.5938u 0 308.75u {0.2*vdd/1.8} 324.8438u {0.25*vdd/1.8} 325u 0 328.9062u 0
-+ 329.2188u {-5*u} 337.5u {-5*u} 348.4375u {-5*u-7*u} 370.3125u {-5*u+7*u} 392.1875u {-5*u-7*u} 400u {-5*u-7*u}
-+ 400.0781u 0 408.5938u 0 408.75u {0.2*vdd/1.8} 424.8438u {0.25*vdd/1.8} 425u 0 428.9062u 0
-+ 429.2188u {-7*u} 500u {-7*u})
++ 0u 0 8.59375u 0 8.75u {0.2*vdd/1.8} 24.84375u {0.25*vdd/1.8} 25u 0 30.46875u 0
++ 30.78125u 0 37.5u 0 48.4375u {-7*u} 70.3125u {7*u} 92.1875u {-7*u} 100u {-7*u}
++ 100.0781u 0 108.5938u 0 108.75u {0.2*vdd/1.8} 124.8438u {0.25*vdd/1.8} 125u 0 130.4688u 0
++ 130.7812u 0 137.5u 0 148.4375u {-7*u} 170.3125u {7*u} 192.1875u {-7*u} 200u {-7*u}
++ 200.0781u 0 208.5938u 0 208.75u {0.2*vdd/1.8} 224.8438u {0.25*vdd/1.8} 225u 0 230.4688u 0
++ 230.7812u {5*u} 237.5u {5*u} 248.4375u {5*u-7*u} 270.3125u {5*u+7*u} 292.1875u {5*u-7*u} 300u {5*u-7*u}
++ 300.0781u 0 308.5938u 0 308.75u {0.2*vdd/1.8} 324.8438u {0.25*vdd/1.8} 325u 0 330.4688u 0
++ 330.7812u {-5*u} 337.5u {-5*u} 348.4375u {-5*u-7*u} 370.3125u {-5*u+7*u} 392.1875u {-5*u-7*u} 400u {-5*u-7*u}
++ 400.0781u 0 408.5938u 0 408.75u {0.2*vdd/1.8} 424.8438u {0.25*vdd/1.8} 425u 0 430.4688u 0
++ 430.7812u {-7*u} 500u {-7*u})
 VCMO cmo 0 PWL(
-+ 0u 0 28.90625u 0 29.21875u {cmx} 100u {cmx} 100.0781u 0 128.9062u 0
-+ 129.2188u {cmx} 200u {cmx} 200.0781u 0 228.9062u 0 229.2187u {cmx} 300u {cmx}
-+ 300.0781u 0 328.9062u 0 329.2188u {cmx} 400u {cmx} 400.0781u 0 428.9062u 0
-+ 429.2188u {cmx} 500u {cmx})
++ 0u 0 30.46875u 0 30.78125u {cmx} 100u {cmx} 100.0781u 0 130.4688u 0
++ 130.7812u {cmx} 200u {cmx} 200.0781u 0 230.4688u 0 230.7812u {cmx} 300u {cmx}
++ 300.0781u 0 330.4688u 0 330.7812u {cmx} 400u {cmx} 400.0781u 0 430.4688u 0
++ 430.7812u {cmx} 500u {cmx})
 VREF ref 0 0.8
 ESP sp 0 VOL = 'v(ref) + v(cmo) + v(vod)/2'
 ESN sn 0 VOL = 'v(ref) + v(cmo) - v(vod)/2'
@@ -42,14 +42,14 @@ RSN sn OUTN 50k
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 
-* AUTO-ZERO CONTROL, CLOCKS 16-18, THROUGH A KIT BUFFER AS IN THE TOP
+* AUTO-ZERO CONTROL, CLOCKS 16-19, THROUGH A KIT BUFFER AS IN THE TOP
 VAZ az0 0 PWL(
 + 0 0 0.2u 0 0.202u {vdd} 3.325u {vdd} 3.327u 0
-+ 25u 0 25.002u {vdd} 28.125u {vdd} 28.127u 0
-+ 125u 0 125.002u {vdd} 128.125u {vdd} 128.127u 0
-+ 225u 0 225.002u {vdd} 228.125u {vdd} 228.127u 0
-+ 325u 0 325.002u {vdd} 328.125u {vdd} 328.127u 0
-+ 425u 0 425.002u {vdd} 428.125u {vdd} 428.127u 0)
++ 25u 0 25.002u {vdd} 29.6875u {vdd} 29.6895u 0
++ 125u 0 125.002u {vdd} 129.6875u {vdd} 129.6895u 0
++ 225u 0 225.002u {vdd} 229.6875u {vdd} 229.6895u 0
++ 325u 0 325.002u {vdd} 329.6875u {vdd} 329.6895u 0
++ 425u 0 425.002u {vdd} 429.6875u {vdd} 429.6895u 0)
 XBAZ az0 0 0 VDD VDD AZ sky130_fd_sc_hd__buf_1
 CWAZ AZ 0 10f
 

@@ -4,12 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 The changes after the first build (the co-simulated sequencer, the servo update judged as charge and the drawn
 amplifier's own configuration) and after the converting first cut (the logic bench, the comparator's own
-auto-zero, the noise terms and the servo's update rule) had the same review. Numbers 1 to 20 are the
-findings of those reviews as the ingcap design review numbers them. P1 to P5 came from the project's own
-readings: a second reading of the plan against the specification gave P1, and a hand trace of the
-settling frame and the new calibration windows, with a short Icarus run that asserted RSTN and toggled TEST
-and CODE at random, gave P2 to P5. Each finding below names the failing case, its severity, the fix taken
-and the bench that covers it. Where a covering bench's row is still unmet, signoff/pending says so.
+auto-zero, the noise terms and the servo's update rule) had the same review. Numbers 1 to 20 are the findings
+of those reviews as the ingcap design review numbers them. P1 to P6 came from the project's own readings: a
+second reading of the plan against the specification gave P1, a hand trace of the settling frame and the new
+calibration windows, with a short Icarus run that asserted RSTN and toggled TEST and CODE at random, gave P2
+to P5, and settled parasitic readings gave P6. Each finding below names the failing case, its severity, the
+fix taken and the bench that covers it. Where a covering bench's row is still unmet, signoff/pending says so.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,8 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - One plate edge a frame in the servo window with both sense nodes fixed on INP; the mirror runs from
        before the edge to after the second sample, and the servo acts on the difference of two output samples
        10 T apart. Sense nodes move only in reset.
-     - parasitic bench (0 and 10 pF on both sense nodes, then 0 and 10 pF apart both ways round), which
-       prints the servo current for each frame
+     - parasitic bench (+FS settled at 0 and at 10 pF on both sense nodes), which prints the servo current
+       for each frame
    * - 2
      - A servo sample on the edge where I_S stops holds the amplifier's lag, so the servo settles 5 to 13%
        high and moves codes 00 and 11 and +FS by 8 to 13% FS.
@@ -40,9 +40,9 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - 3.5 T from the plate edge to opening the sense nodes is 3 loop time constants at fast_hot with 10 pF;
        0.2 to 0.3% FS of shift remains.
      - margin of the parasitic row
-     - 5.5 T (8 time constants), with its own budget line. The sense crossbar's settling was the longer
-       time constant: its standard-Vt NMOS left 126 kohm at slow_cold and 3.49% FS of shift, so those
-       devices are lvt (doc/design_notes.md).
+     - 4.5 T, since the reset before it grew for P6. The sense crossbar's settling was the longer time
+       constant: its standard-Vt NMOS left 126 kohm at slow_cold and 3.49% FS of shift, so those devices
+       are lvt (doc/design_notes.md).
      - parasitic bench at every corner (0.10, 0.38 and 0.14% FS in the CI run of 2835bab); stability
        bench (loop bandwidth per configuration)
    * - 4
@@ -159,6 +159,12 @@ and the bench that covers it. Where a covering bench's row is still unmet, signo
      - The bank state is loaded half a clock into the frame, when every frame kind is in reset with both sense
        nodes on INP.
      - selftest bench, which runs the new timing; the edge race itself is not simulated
+   * - P6
+     - The servo's 28 mV standing input error, 2.5 T to decay before the reset ends, leaves 0.13 mV at
+       10 pF: +FS moves 0.55% FS at fast_hot.
+     - parasitic row
+     - Reset and auto-zero to 19, plate rise 19.5.
+     - parasitic bench, settled
    * - 16
      - An input swap behind the comparator's coupling capacitors at the start of C shares charge between
        the floating first-stage gates at the triangle's peak, so PW reads 0.35 to 2.1 T short.

@@ -11,7 +11,7 @@ CLOCK = 1.5625e-6
 FRAME = 64 * CLOCK
 FEEDBACK_CAP = 12e-12
 FULL_SCALE_DIFFERENCE = 1e-12          # C1 - C2 at r = 1/4
-CDS_DELAY = 30 * CLOCK                 # comparator auto-zero to the crossings
+CDS_DELAY = 29 * CLOCK                 # comparator auto-zero to the crossings
 FULL_SCALE = 0.25
 SERVO_GAINS = (0.6, 0.9)               # update gain g, the row's limits
 

@@ -94,7 +94,7 @@ module sequencer (
       sync  <= cn == 6'd0 && !settle_n;
       // The calibration frame's closing reset also zeroes the comparator, so the first converting
       // frame's auto-zero starts near its settled point rather than from the power-on state.
-      az    <= ((cn == 6'd16 || cn == 6'd17) && !settle && !cal) || ((cn == 6'd60 || cn == 6'd61) && cal && !settle);
+      az    <= ((cn == 6'd16 || cn == 6'd17 || cn == 6'd18) && !settle && !cal) || ((cn == 6'd60 || cn == 6'd61) && cal && !settle);
       if (settle) begin
         // Clocks 0-35 toggle the reset to refresh the common-mode capacitors while the biases
         // settle; one servo window then runs at 36.
@@ -119,7 +119,7 @@ module sequencer (
         smp2 <= cn == 6'd26 || cn == 6'd50;
         upd  <= cn == 6'd28 || cn == 6'd52;
       end else begin
-        rst  <= cn < 6'd2 || cn == 6'd16 || cn == 6'd17;
+        rst  <= cn < 6'd2 || cn == 6'd16 || cn == 6'd17 || cn == 6'd18;
         s1p  <= cn < 6'd24;
         s2p  <= cn < 6'd17;
         s2n  <= cn >= 6'd17 && cn < 6'd24;
@@ -162,7 +162,7 @@ module sequencer (
       // Below r = -0.35 the comparator never rises in B; one clock of PW from the end of B then
       // reads beyond -FS, never as an in-range value.
       under     <= c == 6'd45 && !pw_q;
-      plate_ctl <= !(c >= 6'd5 && c < 6'd18);
+      plate_ctl <= !(c >= 6'd5 && c < 6'd19);
     end
 
   // PULSE WIDTH

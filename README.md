@@ -57,7 +57,7 @@ synchroniser and are sampled at the frame start, so they must change at least tw
 |---|---|---|
 | settling | none | reset toggles every clock to 35 (common-mode refresh), rampgen preset to 30 (from RSTN, or from the frame start after a TEST edge), one servo window at 36 |
 | calibration | yes | reset toggles to 11, servo windows at 12 and 36, each timed as a converting frame's window, comparator auto-zero at 60-61 |
-| converting | yes | reset 0-2, servo samples at 5 and 15 around the plate fall at 5.5, reset and comparator auto-zero 16-17, excitation from 18.5, ramps 24-59, PW from the first CMP rise in B (31-45) to the first CMP fall in C (45-59) |
+| converting | yes | reset 0-2, servo samples at 5 and 15 around the plate fall at 5.5, reset and comparator auto-zero from 16 to 19, excitation from 19.5, ramps 24-59, PW from the first CMP rise in B (31-45) to the first CMP fall in C (45-59) |
 
 Both sense nodes stay on INP in the settling and calibration frames, every plate edge falls outside a reset,
 and each servo update is made during a reset. Beyond full scale PW is clipped to one pulse: above r = 0.35
@@ -109,7 +109,7 @@ not yet met, and the met rows still above 60%.
 | selftest_code2 | at most 5% FS | 0.16 | 0.26 | 0.17 | yes | 5% |
 | selftest_code3 | at most 5% FS | 0.40 | 0.25 | 0.54 | yes | 11% |
 | nonlinearity | at most 0.5% FS | 0.05 | 0.05 | 0.11 | yes | 22% |
-| parasitic_shift | at most 0.5% FS | | | 0.55 (own run, settled bench) | no | 111% |
+| parasitic_shift | at most 0.5% FS | 0.09 | 0.08 | 0.25 | yes (own runs) | 50% |
 | offset | 3 sigma at most 3% FS | 2.05 (20 samples: mean 0.10, sigma 0.65, -1.84 to 2.05) | | | yes | 68% |
 | comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes | 87% |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes | 94% |
@@ -132,12 +132,12 @@ five crossings and the convert bench at two of them, from `make crossings`.
 The parasitic bench converts +FS in eight frames, the first four with 0 pF on both sense nodes and the last
 four with 10 pF on both. The step falls at clock 62 of frame 4, while the sense nodes float, and the servo
 carries its part of a shift only over the frames after it, so parasitic_shift reads frame 8 against frame 4,
-the fourth frame at each setting. The deck's parameters cpar1 and cpar2 set the second setting of each sense
-node (`--at cpar1=0` puts the parasitic on SNS2 alone). The bench sensor's parasitics hold their far plates at
-V_CM, sampled when RSTN rises, so that a parasitic step moves no charge onto a floating sense node. In an own
-run at fast_hot (`signoff sim signoff/ingcap.toml parasitic --corner fast_hot`) the row reads 0.55% FS, over
-its limit, and it stands in signoff/pending; the figures of the table came from the earlier bench, which read
-each setting in the single frame after its step.
+the fourth frame at each setting. The bench sensor's parasitics hold their far plates at V_CM, sampled when
+RSTN rises, so that a parasitic step moves no charge onto a floating sense node. Own runs on the sources of
+this commit read 0.09, -0.08 and 0.25% FS at tt, slow_cold and fast_hot. The deck's parameters cpar1 and
+cpar2 set the second setting of each sense node; the parasitic on one node alone is not in CI, for CPU time,
+and own runs at fast_hot read -0.08% FS with 10 pF on SNS1 alone (`--at cpar2=0`) and 0.29 on SNS2 alone
+(`--at cpar1=0`), the node that moves from INP to INN in the reset after the servo window.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
 benches for each frame, measured in the frame's window before its update; doc/servo.md gives every frame.

@@ -606,3 +606,39 @@ against 97. Two more clean-clone runs of the same sources took 7602 and 8582 CPU
 too near the 9000 s budget, so the offset, self-test and startup decks went back to trtol 14: their rows
 have room for the 0.03 clocks (offset 2.05% FS against 3, self-test at most 0.54 against 5).
 
+
+## Parasitic shift from the servo's standing error
+Case: read settled, the fourth frame at each setting, +FS moved 0.55% FS at fast_hot as both sense nodes
+went from 0 to 10 pF (own run of the parasitic bench on f482f94), and 0.68, 0.56 and 0.44% FS at ff 70 C
+1.62 V, the same with res and cap low, and ss 70 C 1.62 V (own run of its crossings line). The earlier bench
+read each setting in the single frame after its step and had shown 0.14 at fast_hot. Own runs of a copy of
+the parasitic deck with a fixed parasitic and the summing nodes saved, at fast_hot, fourth converting frame:
+r = 0 read 14.022 clocks at 10 pF against 13.995 at 0 pF, and +FS 24.008 against 23.954.
+Cause: two paths, both through the charge that the 10 pF take whenever INP or INN moves.
+- Offset. The amplifier carries I_S through the servo window with a standing input error of 28 mV. From the
+  mirror's stop at clock 15.5 to the reset's end at 18 the error decays, at 10 pF with a time constant of
+  about 1.1 us at the end of the reset (0.3 us at 0 pF), and 0.13 mV was left at clock 17.95 (0.007 mV at
+  0 pF). The comparator's auto-zero stored that residue, and after the release the parasitic handed its share
+  to C_F: the integrator held 0.19 mV at r = 0 where it held 0.00 at 0 pF.
+- Gain. INP carries both sense nodes in the servo window, and it stood 0.39 mV lower at the second sample
+  than at the first at 10 pF (0.21 mV at 0 pF): the amplifier is still recovering from the plate fall,
+  slew-limited by its top sources, and the output common mode is 44 mV higher at the second sample, since
+  C_C sits 11% low at the cap corner. I_S settled 0.22% lower at 10 pF.
+Attempts, own runs of that deck at fast_hot, fourth converting frame at 0 and 10 pF:
+1. I_S fed forward to the outputs: two more mirror units a side, sourcing into OUTP and sinking from OUTN
+   while SRV is high, so that the amplifier carries only its load current in the window. r = 0 moved
+   -0.04% FS, but the feedforward opposes the amplifier's slew after the plate fall, the second sample came
+   before it had recovered, I_S read 1.0% lower at 10 pF, and +FS moved 1.02% FS.
+2. Attempt 1 with the amplifier's top sources at 8 units instead of 5: +FS moved 0.24% FS, for about
+   0.66 uA more supply current.
+3. The reset after the window one clock longer, to clock 19 with the comparator's auto-zero, and the plate
+   rise at 19.5, which leaves the excitation 4.5 T before the sense nodes open at 24: the error decays for
+   3.5 T instead of 2.5 T. +FS moved 0.23% FS at fast_hot (r = 0 0.04), 0.12 at ff 70 C 1.62 V with res and
+   cap low, and 0.10, -0.06, 0.07 and -0.01 at tt, slow_cold, tt 70 C 1.62 V and ss 70 C 1.62 V with res and
+   cap high.
+Taken: attempt 3, which needs no current. The parasitic bench then read 0.09, -0.08 and 0.25% FS at tt,
+slow_cold and fast_hot, and 0.13, 0.13 and 0.02 at the three crossings above (own runs on the sources of
+this note's commit); at fast_hot 10 pF on SNS1 alone read -0.08 and on SNS2 alone 0.29, and a step from
+0 to 0 pF read 0.03, the bench's own scatter. The gain path is what is left at fast_hot: I_S still settles 0.22% lower at
+10 pF, which accounts for the whole difference between the +FS and r = 0 shifts, so the shorter excitation
+adds no measurable error.

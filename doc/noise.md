@@ -26,7 +26,7 @@ hold capacitor is 1.75 pF, for an update gain near 0.7 at the lower gm/I. biasge
 
 | term | state (benches/noise.sp) | weighting (ingcap/noise.py) |
 |---|---|---|
-| OTA | charge amplifier in EX, 10 pF parasitic | CDS over 30 clocks, 4 sin^2(pi f 30 T) |
+| OTA | charge amplifier in EX, 10 pF parasitic | CDS over 29 clocks, 4 sin^2(pi f 29 T) |
 | reset | charge amplifier in reset | whole band |
 | comparator | auto-zeroing: the first stage's stored sample at xp, xn, and the second stage's at a2 - a against b2 - b; deciding: the second-stage outputs e, d, with DC-only paths holding each stage's gates on its outputs as the auto-zero leaves them | each auto-zero sample whole, the second one divided by the first stage's gain, both by the coupling; the decision noise over the chain's own response, divided by its gain at 1 Hz and by the square root of 2, because the two crossings take independent samples of it while the stored samples act on both alike |
 | ramp | rampgen with RSTH low and UP high, so the join is open; vm, vh, x and vr on DC-only 1e12 H paths, the held value set by Newton steps so that 2 I_R = vdd (C1 + C2)/(20 T) at 4 pF | the exact weight of the two crossings, -1 in A, +1 in B up to the B crossing, +1/2 after it, -1/2 in C up to the C crossing; the largest of r = -1/4, 0, +1/4, from 1 Hz |
