@@ -8,8 +8,9 @@
 * Frames 1 to 4 convert with 0 pF on SNS1 and SNS2, frames 5 to 8 with cpar1 and cpar2 pF. The step falls
 * at clock 62 of frame 4, while the sense nodes float. The servo carries its part of a shift only over the
 * frames after a step, so the fourth frame at each setting (4 and 8) is the reading. The run ends at clock
-* 60.5 of frame 8, after its PW fall (clock 57 at +FS, and 60 at the latest, where PW is clipped).
-.param cpar1=10 cpar2=10
+* 60.5 of frame 8, after its PW fall (clock 57 at +FS, and 60 at the latest, where PW is clipped). The
+* judged figures assume ratio = 0.25; at another ratio only the widths mean anything.
+.param cpar1=10 cpar2=10 ratio=0.25
 .param tstep={tf0+4*tframe+62*tclk}
 .csparam tstop={tf0+8*tframe+60.5*tclk}
 
@@ -24,7 +25,7 @@ RRSTN rst RSTN 1k
 RTEST TEST 0 10k
 RCODE1 CODE1 0 10k
 RCODE0 CODE0 0 10k
-VRATIO RATIO 0 0.25
+VRATIO RATIO 0 {ratio}
 VCPAR1 CPAR1 0 PWL(0 0 {tstep} 0 {tstep+10n} {cpar1})
 VCPAR2 CPAR2 0 PWL(0 0 {tstep} 0 {tstep+10n} {cpar2})
 

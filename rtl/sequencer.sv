@@ -159,8 +159,8 @@ module sequencer (
       up        <= c >= 6'd31 && c < 6'd45;
       dn        <= (c >= 6'd24 && c < 6'd31) || (c >= 6'd45 && c < 6'd59);
       inc       <= c >= 6'd45 && c < 6'd59;
-      // Below r = -0.35 the comparator never rises in B; one clock of PW from the end of B then
-      // reads beyond -FS, never as an in-range value.
+      // Below -FS the comparator may never rise in B; one clock of PW from the end of B then reads
+      // beyond -FS, never as an in-range value.
       under     <= c == 6'd45 && !pw_q;
       plate_ctl <= !(c >= 6'd5 && c < 6'd19);
     end

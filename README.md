@@ -8,8 +8,10 @@ production tester check the channel with no sensor attached. The budget is 15 uW
 The conversion is ratiometric in time. One plate step puts the differential charge on a fully differential
 integrator, a summed-charge pedestal makes it one-signed, and a ramp current that a servo has matched to the
 sensor's own summed charge discharges, charges and discharges it again. PW runs from the comparator's first
-rise in phase B to its first fall in phase C, so supply, feedback capacitance, parasitic, comparator delay and
-hysteresis cancel.
+rise in phase B to its first fall in phase C, so feedback capacitance, parasitic, comparator delay and
+hysteresis cancel, and so does the supply while it holds still. A supply that moves while the converter runs
+is not cancelled: the servo updates once a frame and the integrator's held reference follows its diode only
+slowly, so a supply moving during conversion shifts the readings by several % FS.
 
 ```
             PLATE ──────────────┐
@@ -60,9 +62,14 @@ synchroniser and are sampled at the frame start, so they must change at least tw
 | converting | yes | reset 0-2, servo samples at 5 and 15 around the plate fall at 5.5, reset and comparator auto-zero from 16 to 19, excitation from 19.5, ramps 24-59, PW from the first CMP rise in B (31-45) to the first CMP fall in C (45-59) |
 
 Both sense nodes stay on INP in the settling and calibration frames, every plate edge falls outside a reset,
-and each servo update is made during a reset. Beyond full scale PW is clipped to one pulse: above r = 0.35
-it runs from the start of B to the clear at clock 60, and below r = -0.35, where the comparator never rises
-in B, it lasts one clock from the end of B (45.5 to 46.5), which reads as r = -0.325.
+and each servo update is made during a reset. PW follows T (14 + 40 r) to full scale at every corner. Beyond
+full scale it may clip at any |r| above 0.25: the comparator trips some time after each zero crossing of the
+integrator, a delay that cancels in PW but uses up most of the margin that the phases leave beyond full scale
+(without it clipping would start at |r| = 0.35). At slow_cold r = +0.30 and -0.30 already clip, with 0 and
+with 10 pF on both sense nodes: an own run of the parasitic deck (`signoff sim signoff/ingcap.toml parasitic
+--corner slow_cold --at ratio=0.3,-0.3`) read 28.5 and 1.0 clocks. A clipped frame still gives one pulse:
+high, it runs from the start of B to the clear at clock 60; low, where the comparator never rises in B, it
+lasts one clock from the end of B (45.5 to 46.5), which reads as r = -0.325.
 
 ## Simulation views
 
@@ -81,6 +88,17 @@ piecewise-linear source with its edges at set times, and the run covers the sett
 converting frame. The rows view_edges and view_pw hold every output edge of the transistor view within 20 ns
 of the co-simulated one (less the 100 ns) and every PW width within 10 ns. The run fails when SYNC of the
 transistor view is not 64 clocks from one rise to the next. doc/views.md describes the bench.
+
+A top-level run with the transistor view needs its time step resolved at every clock and CMP edge, for
+example the logic bench's clock, cut into ten 200 ps PULSE segments (benches/include/harness.spice), and
+breakpoints while CMP turns over. Time steps that cross an edge let the kit's flip-flops race through it or
+miss it. With a plain 640 kHz clock of 2 ns edges through 500 ohm, at tt, the default step control and a
+20 ns step cap, the top level with the transistor view fails: the counter loses and gains counts and SYNC
+comes at wrong intervals. With the clock edges cut into breakpoints the counter is right, but the flop that
+CMP sets still misses its edge in some frames and gives the one-clock under-range pulse at +FS. With
+breakpoints along every clock edge and every CMP edge the same netlist converts as the co-simulated view does.
+That failure is the simulation's, not the circuit's. The logic bench's staggered clock and the CMP capacitor
+in the top level exist for this reason.
 
 The power bench runs two decks side by side: benches/power.sp, the co-simulated whole circuit converting
 r = 0, and the logic bench. Its power figure is the sum of what each deck counts over its converting frame.

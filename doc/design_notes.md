@@ -278,8 +278,8 @@ deck took 83 CPU minutes at reltol 1e-3 and 118 at 1e-4; at 1e-4 it also ran pas
 time-out in `.ci/run` on a clean clone of 726c8d0, so reltol 1e-4 left the power decks. No CI run of the
 decks at 1e-3 is recorded yet.
 
-## No pulse below r = -0.35
-Case: by the logic of the first build a frame below r = -0.35 gave no pulse at all, since the integrator
+## No pulse where the comparator never rose in B
+Case: by the logic of the first build a frame far below -FS gave no pulse at all, since the integrator
 never crosses zero in B and PW sets only on a CMP rise there. A missing pulse reads as nothing rather than
 as a negative over-range. Fix: a frame whose PW has not set by the end of B gives one clock of PW from
 there (clock 45.5 to 46.5), which reads as r = -0.325, beyond -FS. The flop that makes it loads only while
