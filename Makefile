@@ -77,8 +77,12 @@ CROSSINGS = ss_0c_1v98,ff_70c_1v62,ss_70c_1v62,ss_0c_1v62_rclow,ff_70c_1v98_rchi
 CROSSINGS_CONVERT ?= ss_70c_1v62,ss_0c_1v62_rclow
 CROSSINGS_PARASITIC ?= ff_70c_1v62,ff_70c_1v62_rclow,ss_70c_1v62
 
+# A missed row at one crossing must not keep the later runs from being made, so every run goes ahead and
+# the target fails at the end if any of them missed.
 crossings: seq
+	status=0; \
 	signoff sim signoff/crossings/ingcap.toml stability noise block_rampgen block_comparator \
-	  --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
-	signoff sim signoff/crossings/ingcap.toml convert --corner $(CROSSINGS_CONVERT) --out build/crossings/convert
-	signoff sim signoff/crossings/ingcap.toml parasitic --corner $(CROSSINGS_PARASITIC) --out build/crossings/parasitic
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks || status=1; \
+	signoff sim signoff/crossings/ingcap.toml convert --corner $(CROSSINGS_CONVERT) --out build/crossings/convert || status=1; \
+	signoff sim signoff/crossings/ingcap.toml parasitic --corner $(CROSSINGS_PARASITIC) --out build/crossings/parasitic || status=1; \
+	exit $$status

@@ -110,26 +110,26 @@ r = 0, and the logic bench. Its power figure is the sum of what each deck counts
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the CI run of 2835bab on a clean clone,
+Figures come from the schematic (no block is drawn yet) and from the CI run of 05f2b30 on a clean clone,
 whose sources this commit keeps (2026-12-25), at the corners named. The last column is the worst figure as a
 share of its limit (of the limit's size for a two-sided row); the aim is 60%. signoff/pending lists each row
 not yet met, and the met rows still above 60%.
 
 | row | limit | tt | slow_cold | fast_hot | met | worst of limit |
 |---|---|---|---|---|---|---|
-| function_typical | at most 5% FS | 0.16 | | | yes | 3% |
-| function | at most 5% FS | 0.16 | 0.21 | 0.32 | yes | 6% |
+| function_typical | at most 5% FS | 0.18 | | | yes | 4% |
+| function | at most 5% FS | 0.18 | 0.30 | 0.37 | yes | 7% |
 | single_pulse | 0 frames | 0 | 0 | 0 | yes | |
 | overrange_clip | 0 frames | 0 | 0 | 0 | yes | |
-| zero_error | at most 0.5% FS | 0.03 | 0.01 | 0.05 | yes | 9% |
-| selftest_code0 | at most 5% FS | 0.11 | 0.08 | 0.40 | yes | 8% |
-| selftest_code1 | at most 5% FS | 0.02 | 0.11 | 0.18 | yes | 4% |
-| selftest_code2 | at most 5% FS | 0.16 | 0.26 | 0.17 | yes | 5% |
-| selftest_code3 | at most 5% FS | 0.40 | 0.25 | 0.54 | yes | 11% |
-| nonlinearity | at most 0.5% FS | 0.05 | 0.05 | 0.11 | yes | 22% |
-| parasitic_shift | at most 0.5% FS | 0.09 | 0.08 | 0.25 | yes (own runs) | 50% |
-| offset | 3 sigma at most 3% FS | 2.05 (20 samples: mean 0.10, sigma 0.65, -1.84 to 2.05) | | | yes | 68% |
-| comparator_offset | 3 sigma within 1% FS | -0.87 to 0.74 (20 samples, comparator block) | | | yes | 87% |
+| zero_error | at most 0.5% FS | 0.04 | 0.05 | 0.01 | yes | 9% |
+| selftest_code0 | at most 5% FS | 0.13 | 0.12 | 0.38 | yes | 8% |
+| selftest_code1 | at most 5% FS | 0.01 | 0.03 | 0.12 | yes | 2% |
+| selftest_code2 | at most 5% FS | 0.13 | 0.19 | 0.19 | yes | 4% |
+| selftest_code3 | at most 5% FS | 0.45 | 0.16 | 0.40 | yes | 9% |
+| nonlinearity | at most 0.5% FS | 0.09 | 0.00 | 0.15 | yes | 30% |
+| parasitic_shift | at most 0.5% FS | 0.09 | 0.08 | 0.25 | yes | 50% |
+| offset | 3 sigma at most 3% FS | 0.95 (20 samples: mean 0.00, sigma 0.32, -0.95 to 0.95) | | | yes | 32% |
+| comparator_offset | 3 sigma within 1% FS | -0.84 to 0.71 (20 samples, comparator block) | | | yes | 84% |
 | noise | at most 2 fF rms (.noise estimate) | 1.83 | 1.88 | 1.83 | yes | 94% |
 | stability_diff | at least 60 deg | 86.97 | 86.96 | 87.00 | yes | 27 deg over |
 | stability_cm | at least 45 deg | 85.15 | 85.19 | 85.25 | yes | 40 deg over |
@@ -141,26 +141,27 @@ not yet met, and the met rows still above 60%.
 | view_pw | at most 10 ns | 1.00 | | | yes | 10% |
 
 Power is 9.24 uW of the co-simulated whole circuit over its converting frame and 0.74 uW of the logic core
-from the logic bench (0.63 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms at tt
+from the logic bench (0.62 uW of its own supply and 0.11 uW of charge into its input pins). The noise terms at tt
 are OTA 1.08, reset 0.60, ramp 0.64, comparator 1.00 and held current 0.65 fF; doc/noise.md gives each at
 every corner with its contributors. doc/offset.md breaks the offset down. The planted comparator fault
 failed comparator_offset in that run (signoff's faults check). doc/crossings.md gives the block benches at
-five crossings and the convert bench at two of them, from `make crossings`.
+five crossings, the convert bench at two of them and the parasitic bench at three, from `make crossings`.
 
 The parasitic bench converts +FS in eight frames, the first four with 0 pF on both sense nodes and the last
 four with 10 pF on both. The step falls at clock 62 of frame 4, while the sense nodes float, and the servo
 carries its part of a shift only over the frames after it, so parasitic_shift reads frame 8 against frame 4,
 the fourth frame at each setting. The bench sensor's parasitics hold their far plates at V_CM, sampled when
-RSTN rises, so that a parasitic step moves no charge onto a floating sense node. Own runs on the sources of
-this commit read 0.09, -0.08 and 0.25% FS at tt, slow_cold and fast_hot. The deck's parameters cpar1 and
-cpar2 set the second setting of each sense node; the parasitic on one node alone is not in CI, for CPU time,
-and own runs at fast_hot read -0.08% FS with 10 pF on SNS1 alone (`--at cpar2=0`) and 0.29 on SNS2 alone
+RSTN rises, so that a parasitic step moves no charge onto a floating sense node. The shift reads +0.09,
+-0.08 and +0.25% FS at tt, slow_cold and fast_hot; what is left at fast_hot is the servo, whose current
+settles 0.22% lower at 10 pF (doc/design_notes.md). The deck's parameters cpar1 and cpar2 set the second
+setting of each sense node. The parasitic on one node alone is not in CI, for CPU time: own runs at fast_hot
+on the sources of d7c4b75 read -0.08% FS with 10 pF on SNS1 alone (`--at cpar2=0`) and +0.29 on SNS2 alone
 (`--at cpar1=0`), the node that moves from INP to INN in the reset after the servo window.
 
 The servo's equilibrium error, I_S against Vex (C1 + C2)/(20 T), is printed by the convert and parasitic
 benches for each frame, measured in the frame's window before its update; doc/servo.md gives every frame.
-From the first converting frame it stays within 0.09% at tt, 0.50% at slow_cold and 0.22% at fast_hot in
-the convert run, and within 0.28, 0.46 and 0.37% in the parasitic run. The update gain on the ramp
+From the first converting frame it stays within 0.11% at tt, 0.50% at slow_cold and 0.22% at fast_hot in
+the convert run, and within 0.29, 0.46 and 0.48% in the parasitic run. The update gain on the ramp
 generator's block bench is 0.72, 0.71 and 0.70 at the corners and 0.65 to 0.78 at the five crossings. The
 mirror gate floats in every servo window, calibration windows included, since the gate latch clears at SRV;
 before, the first converting window ran with it joined, its update moved I_S by about -0.5% at fast_hot, and
@@ -182,11 +183,11 @@ self-test and startup rows have room for. With all six at trtol 7 (CI run of 97b
 (sigma 0.50 against 0.65), but clean-clone runs of those sources took 6950, 7602 and 8582 CPU-s as the
 host's load varied, too near the budget.
 
-That run (`.ci/run`, empty HOME) took 876 s of wall time on 8 cores and 6477 CPU-s (108 minutes) of user
+That run (`.ci/run`, empty HOME) took 891 s of wall time on 8 cores and 6552 CPU-s (109 minutes) of user
 time, nearly all of it ngspice, within the budget of 150 CPU minutes. By run folder, in wall seconds of its
-single-threaded runs: offset 1685 (20 samples), logic deck of the power bench 825 CPU-s, convert 800,
-parasitic 723, startup 631, linearity 584, selftest 551, block_comparator 213, block_rampgen 131, noise 124,
-power deck 87 CPU-s, stability 19. The same host gave one set of sources 6950 to 8582 CPU-s over three runs,
+single-threaded runs: offset 1624 (20 samples), parasitic 1013, logic deck of the power bench 786 CPU-s,
+convert 726, startup 664, linearity 516, selftest 448, block_comparator 236, noise 185, block_rampgen 132,
+power deck 80 CPU-s, stability 20. The same host gave one set of sources 6950 to 8582 CPU-s over three runs,
 so the figure moves by about a fifth with its load.
 
 ## Set-up
@@ -200,8 +201,8 @@ signed off; SIGNOFF OPEN means every failing item is on the pending list.
 
 `make plot` redraws doc/conversion.png (the integrator output and PW of the demo frame) with
 scripts/plot_conversion.py, which needs matplotlib. `make crossings` runs each block's bench at five
-crossings of process, supply and temperature outside CI, and the convert bench at two of them
-(doc/crossings.md).
+crossings of process, supply and temperature outside CI, the convert bench at two of them and the parasitic
+bench at the hot 1.62 V crossings (doc/crossings.md).
 
 A planted fault is a patch in tests/faults/ that signoff's faults check applies to a copy of the project.
 comparator_cross_fingers.patch gives the comparator's input stage six cross-coupled fingers a side instead
@@ -210,7 +211,7 @@ of four, so that it latches with hysteresis; it must fail comparator_offset.
 ![integrator output and PW](doc/conversion.png)
 
 The plot shows frame 1 of the offset bench without mismatch at tt (r = 0, schematic, `make plot` on the
-sources of this commit), PW 14.009 clocks; the run stops after the PW fall.
+sources of this commit), PW 13.995 clocks; the run stops after the PW fall.
 
 ## Layout of the repository
 

@@ -637,8 +637,16 @@ Attempts, own runs of that deck at fast_hot, fourth converting frame at 0 and 10
    cap low, and 0.10, -0.06, 0.07 and -0.01 at tt, slow_cold, tt 70 C 1.62 V and ss 70 C 1.62 V with res and
    cap high.
 Taken: attempt 3, which needs no current. The parasitic bench then read 0.09, -0.08 and 0.25% FS at tt,
-slow_cold and fast_hot, and 0.13, 0.13 and 0.02 at the three crossings above (own runs on the sources of
-this note's commit); at fast_hot 10 pF on SNS1 alone read -0.08 and on SNS2 alone 0.29, and a step from
-0 to 0 pF read 0.03, the bench's own scatter. The gain path is what is left at fast_hot: I_S still settles 0.22% lower at
-10 pF, which accounts for the whole difference between the +FS and r = 0 shifts, so the shorter excitation
-adds no measurable error.
+slow_cold and fast_hot, and 0.13, 0.13 and 0.02 at the three crossings above (the CI run of 05f2b30 and a
+run of `make crossings` on its sources); own runs on the sources of d7c4b75 at fast_hot read -0.08 with 10 pF on SNS1 alone
+and 0.29 on SNS2 alone, and a step from 0 to 0 pF read 0.03, the bench's own scatter. The gain path is what is
+left at fast_hot: I_S still settles 0.22% lower at 10 pF, which accounts for the whole difference between the
++FS and r = 0 shifts, so the shorter excitation adds no measurable error. The longer reset also settles each
+sample's own amplifier offset further before the auto-zero ends: the offset row went from 2.05 to 0.95% FS of
+3 sigma (sigma 0.65 to 0.32, CI runs of 2835bab and 05f2b30).
+
+## Crossings target stopped at its first miss
+Case: `make crossings` on 05f2b30 stopped after its first line, because the noise bench misses its row at
+three 1.62 V crossings and `signoff sim` then exits non-zero, so the convert and parasitic lines never ran.
+Fix: the recipe runs every line, notes each failure and exits non-zero at the end; the two lines of that run
+were made by hand with the same commands (doc/crossings.md).

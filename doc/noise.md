@@ -41,7 +41,9 @@ ramp, held and decision terms.
 
 Run `signoff sim signoff/ingcap.toml noise --corner tt,slow_cold,fast_hot -j 3 --out build/runs/noise_new`
 on 2026-12-24, schematic, with the working tree's cells that became the commit of this note (held gate as
-above, the offset-storing comparator, biasgen as in commit f028085). fF rms.
+above, the offset-storing comparator, biasgen as in commit f028085). fF rms. The clean-clone CI run of
+05f2b30, whose OTA term takes a CDS interval of 29 clocks since the auto-zero now ends at clock 19, reads the
+same figures to two decimals.
 
 | term | budget | tt | slow_cold | fast_hot | main contributors (tt) |
 |---|---|---|---|---|---|

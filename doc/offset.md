@@ -10,31 +10,33 @@ entered PW twice: 2.2% FS sigma from the comparator alone.
 ## Results
 
 All figures are at tt on the schematic, 20 fixed-seed mismatch samples, from the clean-clone CI run of
-2835bab (2026-12-25), whose offset deck runs at trtol 14. The row offset is the larger end of the mean plus
+05f2b30 (2026-12-25), whose offset deck runs at trtol 14. The row offset is the larger end of the mean plus
 or minus 3 sigma.
 
 | bench | what it holds | mean | sigma | 3 sigma about the mean |
 |---|---|---|---|---|
-| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | +0.10% FS | 0.65% FS | -1.84 to +2.05% FS |
-| block_comparator (row comparator_offset) | the comparator alone on a triangle at the converting slope | -0.06% FS | 0.27% FS | -0.87 to +0.74% FS |
+| offset (row offset) | the whole circuit converting r = 0 in its first converting frame | -0.00% FS | 0.32% FS | -0.95 to +0.95% FS |
+| block_comparator (row comparator_offset) | the comparator alone on a triangle at the converting slope | -0.06% FS | 0.26% FS | -0.84 to +0.71% FS |
 
 The first build read 7.06% FS on the same row. With PW edges still on the step grid (next section) the CI
 runs of d1aeec6 and 629e82f read 1.51% FS with a sigma of 0.42, and the decks' older step settings 1.98% FS
 with a sigma of 0.62: the grid hid part of the spread, which the refined edges now show. The CI run of
 2c5739f, with the refined edges and the gate latch of before (doc/servo.md), read a mean of -0.08% FS and a
 sigma of 0.64, and that of 97b5f3a, with the offset deck at trtol 7, +0.04 and 0.50: the looser step
-control adds spread, and trtol 7 was given up for the CPU time (doc/design_notes.md).
+control adds spread, and trtol 7 was given up for the CPU time (doc/design_notes.md). The CI run of 2835bab,
+the last with the reset after the servo window ending at clock 18, read +0.10 and 0.65 (-1.84 to +2.05).
 
 ## Where it comes from
 
-The comparator's share by the budget is 1.0% FS of 3 sigma, and it takes 0.80 (0.27 sigma). Taking the two
-benches' draws as independent, the rest of the circuit gives sqrt(0.65^2 - 0.27^2) = 0.59% FS sigma, about
-1.8% FS of 3 sigma against its share of 1.0, so the rest of the circuit, not the comparator, holds the
-larger part. One sample was traced (sample 1, 0.52% FS, own runs of its
-deck with the comparator's nodes probed): the integrator's zero-crossing interval, taken from OUTP - OUTN
-against its level at the end of AZ, reads +0.46% FS of it, and the comparator adds +0.05%. After the reset
+The comparator's share by the budget is 1.0% FS of 3 sigma, and it takes 0.77 (0.26 sigma). Taking the two
+benches' draws as independent, the rest of the circuit gives sqrt(0.32^2 - 0.26^2) = 0.18% FS sigma, about
+0.55% FS of 3 sigma against its share of 1.0, so the comparator now holds the larger part. With the reset
+ending at clock 18 the rest gave 0.59% FS sigma. One sample was traced then (sample 1, 0.52% FS, own runs of
+its deck with the comparator's nodes probed): the integrator's zero-crossing interval, taken from OUTP - OUTN
+against its level at the end of AZ, read +0.46% FS of it, and the comparator added +0.05%. After the reset
 opened the outputs moved 0.63 mV while the amplifier's 4.6 mV of input offset in that sample settled, and
-the comparator had stored the level before that move. The C_C mismatch (0.13% FS at 3 sigma by the review's
+the comparator had stored the level before that move. The reset and the auto-zero now end at clock 19, 3.5 T
+after the servo current stops instead of 2.5 T, so less of that move is left, and sample 1 reads -0.26% FS. The C_C mismatch (0.13% FS at 3 sigma by the review's
 hand estimate) and the switches' injection mismatch are smaller. Not run: a per-block mismatch run with the
 other blocks matched, which the sign-off command's samples do not offer.
 
