@@ -59,7 +59,8 @@ The OTA contributors come from an own unweighted .noise run at tt. The comparato
 (gates near ground, second-stage gain 4.6 against about 50 at fast_hot), stopped at the first stage and
 integrated the decision noise without the two crossings' averaging. Its auto-zero sample is mostly the
 first stage's white channel noise; larger coupling capacitors lower it (0.66 fF at 2 pF) but load the
-amplifier's outputs, whose EX settling then falls short of its eight time constants, and were not taken.
+amplifier's outputs and slow its EX settling, which had eight time constants in the 5.5 T of excitation the
+frame then gave (4.5 T now), and were not taken.
 A C_F of 10 pF brought the OTA term from 1.07 to 0.98 fF at tt (own run) but raised the slow_cold
 nonlinearity at 10 pF from 0.42 to 0.72% FS (own runs of the linearity deck), so C_F stays 12 pF. The first
 build read 6.13, 6.26 and 5.94 fF in this bench (ramp 4.57, 4.71, 4.06; held 3.55, 3.55, 3.67).
